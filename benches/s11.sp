@@ -1,0 +1,50 @@
+* Rebeq input match from 3.75 to 4.25 GHz
+
+.include spice/rebeq.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ven enin 0 {vdd}
+ren enin en 1k
+iblna vdd iblna 50u
+ibs2d vdd ibs2d 50u
+
+* PORT AND LNA
+* A 1 V open-circuit source behind 50 ohm, so S11 = 2 v(rf_in) - 1.
+vsrc src 0 dc 0 ac 1
+rsrc src rf_in 50
+xls rf_in 0 coil l=10n
+xld vdd lnaout coil l=4n
+xlna vdd 0 en rf_in lnaout iblna lna
+
+* LOAD CHAIN
+* The bank sits at mid-scale, since the input match hardly depends on the tank
+* tuning.
+xs2d vdd 0 lnaout tp tn ibs2d s2d
+xlp vdd tp coil l=1n
+xln vdd tn coil l=1n
+xosc vdd 0 tp tn 0 en b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 osc_core
+ibdet vdd ibdet 50u
+xdet vdd 0 tp tn detp detn ibdet envdet
+xdec c0 c1 c2 c3 c4 c5 b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 vdd 0 bank_decoder
+vcode one 0 {vdd}
+rc0 0 c0 1k
+rc1 0 c1 1k
+rc2 0 c2 1k
+rc3 0 c3 1k
+rc4 0 c4 1k
+rc5 one c5 1k
+
+.control
+ac lin 101 3.75e9 4.25e9
+let s11 = 2*v(rf_in) - 1
+let s11_db = db(s11)
+let worst = vecmax(s11_db)
+let at_3750 = s11_db[0]
+let at_4250 = s11_db[100]
+echo "s11_3750_db = $&at_3750"
+echo "s11_4250_db = $&at_4250"
+echo "s11_max_db = $&worst"
+.endc
+
+.end

@@ -1,0 +1,62 @@
+* Rebeq super-regenerative OOK receiver, top level
+
+* LUMPED COIL
+* Series loss sets Q at the carrier; the coils stay outside the drawn core.
+.subckt coil a b l=1n q=10 f0=3.993e9
+l1 a mid {l}
+r1 mid b {6.2831853*f0*l/q}
+.ends coil
+
+* BANK DECODER
+* Upper three code bits to a thermometer of seven unary cells, lower three buffered.
+.subckt bank_decoder c0 c1 c2 c3 c4 c5 b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 vdd vss
+xb0 b0 c0 vdd vss sg13g2_buf_1
+xb1 b1 c1 vdd vss sg13g2_buf_1
+xb2 b2 c2 vdd vss sg13g2_buf_1
+xt1 t1 c3 c4 c5 vdd vss sg13g2_or3_1
+xt2 t2 c4 c5 vdd vss sg13g2_or2_1
+xt3 t3 c4 c3 c5 vdd vss sg13g2_a21o_1
+xt4 t4 c5 vdd vss sg13g2_buf_1
+xt5n t5n c4 c3 c5 vdd vss sg13g2_o21ai_1
+xt5 t5 t5n vdd vss sg13g2_inv_1
+xt6 t6 c5 c4 vdd vss sg13g2_and2_1
+xt7 t7 c5 c4 c3 vdd vss sg13g2_and3_1
+.ends bank_decoder
+
+* RECEIVER
+* Each block's supply is a pin of rebeq_split so that benches can measure
+* the branches apart; rebeq ties them all to vdd.
+.subckt rebeq_split vdd_bias vdd_lna vdd_s2d vdd_tank vdd_osc vdd_quench vdd_det vdd_comp vdd_logic
++ vss rf_in en clk code0 code1 code2 code3 code4 code5 data ready
++ ls=10n ld=4n ltank=1n
+
+* clock gate and data register
+xclkn clkn clk en vdd_logic vss sg13g2_nand2_1
+xclkq clkq clkn vdd_logic vss sg13g2_inv_2
+xreg data data_n clkn decision en vdd_logic vss sg13g2_dfrbp_1
+xready ready en vdd_logic vss sg13g2_buf_1
+
+* bias and front end
+xbias vdd_bias vss en ib_lna ib_s2d ib_quench ib_det bias
+xls rf_in vss coil l={ls}
+xlna vdd_lna vss en rf_in lna_out ib_lna lna
+xld vdd_lna lna_out coil l={ld}
+xs2d vdd_s2d vss lna_out tp tn ib_s2d s2d
+
+* tank, oscillator and bank
+xtankp vdd_tank tp coil l={ltank}
+xtankn vdd_tank tn coil l={ltank}
+xdec code0 code1 code2 code3 code4 code5 b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 vdd_logic vss bank_decoder
+xosc vdd_osc vss tp tn vtail en b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 osc_core
+xquench vdd_quench vss en clkq ib_quench vtail strobe quench
+
+* detection
+xdet vdd_det vss tp tn det_p det_n ib_det envdet
+xcomp vdd_comp vss det_p det_n strobe decision comparator
+.ends rebeq_split
+
+.subckt rebeq vdd vss rf_in en clk code0 code1 code2 code3 code4 code5 data ready
++ ls=10n ld=4n ltank=1n
+xsplit vdd vdd vdd vdd vdd vdd vdd vdd vdd vss rf_in en clk code0 code1 code2 code3 code4 code5 data ready
++ rebeq_split ls={ls} ld={ld} ltank={ltank}
+.ends rebeq
