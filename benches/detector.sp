@@ -1,8 +1,4 @@
 Envelope detector levels, step, timing and headroom, loaded by the comparator
-* Tank drive: a differential carrier around vdd from 100 ohm a side. The
-* comparator is strobed 5 ns after the envelope steps and reset again 1.5 ns
-* later, so the held decision for a one (300 mV peak differential) and a zero
-* (60 mV) is checked at each bias.
 
 .param amp=0.3 ton=10n ibias=50u held=0
 
@@ -21,13 +17,15 @@ rtp tpr tp 100
 rtn tnr tn 100
 
 * DETECTOR WITH ITS LOAD
+* The strobe rises 5 ns after the envelope step and falls before the read, so
+* the decision is checked as held by the latch.
 xdet vdd 0 tp tn outp outn ib envdet
-vclk clk 0 pwl(0 0 6n 0 6.1n {vdd} 7.5n {vdd} 7.6n 0)
+vclk clk 0 pwl(0 0 6n 0 6.1n {vdd} 12n {vdd} 12.1n 0)
 xdrv strobe clk vdd 0 sg13g2_buf_2
 xcmp vdd 0 outp outn strobe out comparator
 xff q qn 0 out vdd vdd 0 sg13g2_dfrbp_1
 
-* the hold latch starts opposite to the expected decision
+* the hold latch starts opposite to the expected decision, so each must flip it
 .ic v(xcmp.qb)={vdd*(1-held)}
 
 .control
@@ -79,6 +77,7 @@ foreach ib 35 50 65
   destroy all
 
 * LEVELS AND DECISIONS
+* tank amplitudes in mV peak differential: a zero, the threshold, a one
   foreach a 60 150 300
     let av = $a/1000
     alterparam amp = $&av
@@ -89,7 +88,7 @@ foreach ib 35 50 65
     alterparam ibias = $ibv
     reset
     save v(outp) v(outn) v(out) v(vdd) v(xcmp.op) v(xcmp.on) v(env)
-    tran 5p 9n
+    tran 5p 13.5n
     let lvl = -1
     let vo = -1
     let pre = -1
@@ -97,9 +96,7 @@ foreach ib 35 50 65
     let t90 = -1
     let dd = v(outp) - v(outn)
     meas tran lvl avg dd from=5n to=6n
-    meas tran vo find v(out) at=8.9n
-    meas tran don find v(xcmp.on) at=8.9n
-    meas tran dop find v(xcmp.op) at=8.9n
+    meas tran vo find v(out) at=13.4n
     let target = 0.9*lvl
     meas tran t90 when dd=target rise=1
     if lvl = -1 or vo = -1 or t90 = -1
@@ -129,7 +126,8 @@ foreach ib 35 50 65
     if $a = 60
       set zero = "$&lmv"
       if one = 1
-        set errors = "$&errors + 1"
+        let count = $errors + 1
+        set errors = "$&count"
       end
     end
     if $a = 150
@@ -139,7 +137,8 @@ foreach ib 35 50 65
       set onel = "$&lmv"
       set rise300 = "$&rise"
       if one = 0
-        set errors = "$&errors + 1"
+        let count = $errors + 1
+        set errors = "$&count"
       end
     end
     destroy all

@@ -1,11 +1,7 @@
 Comparator trip point and offset, driven from the envelope detector
-* One run is one mismatch sample. The detector sits at its quiescent point and
-* drives the comparator directly through a series source that adds the trial
-* difference. The trip point is read at the comparator pins, so detector
-* mismatch is printed on its own (det_offset_mv) and kept out of offset_mv.
 
 * typical trip point with no mismatch, inp less inn at the comparator pins
-.param thr_nominal_mv=19.29
+.param thr_nominal_mv=16.43
 .param vdiff=0 ibias=50u
 
 * carries the threshold into the control block
@@ -16,6 +12,9 @@ vdd vdd 0 {vdd}
 iib vdd ib {ibias}
 
 * DETECTOR AS SOURCE
+* The series source adds the trial difference. The trip point is read at the
+* comparator pins, so detector mismatch is printed apart (det_offset_mv) and
+* stays out of offset_mv.
 rtp vdd tp 100
 rtn vdd tn 100
 xdet vdd 0 tp tn outp outn ib envdet
@@ -122,12 +121,12 @@ while $k < 14
   let gap = v(xcmp.on) - v(xcmp.op)
   meas tran vo find v(out) at=2.9n
   meas tran split find gap at=2.9n
-  meas tran early find gap at=2.5n
+  meas tran early find gap at=2.0n
   if vo = -1 or split = -99 or early = -99
     set failed = 1
   end
 
-* the hold latch must follow a decision made 0.4 ns before the read
+* the hold latch must follow a decision made 0.9 ns before the read
   if split > 0
     set hi = $mid
     if early > half and vo < half

@@ -6,22 +6,26 @@ vdd vdd 0 {vdd}
 xcoilp vdd tp coil l=1n
 xcoiln vdd tn coil l=1n
 
-* LOADS OF CELLS NOT YET IN THE BENCH
-* S2D cascode drains and detector inputs, 40 fF a side until those cells join
-cloadp tp 0 40f
-cloadn tn 0 40f
-
-* TAIL BIAS AT THE PLATEAU
-ibias vdd vtail 50u
-xdiode vtail vtail replica 0 sg13_lv_nmos w=2u l=0.5u ng=1
-xreplica replica vdd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+* TANK LOADS AND TAIL AT THE PLATEAU
+* The receiver's own front end and detector load the tank. The quench holds
+* the tail at its plateau because clk is held high.
+xbias vdd 0 vdd ib_lna ib_s2d ib_quench ib_det bias
+xls rf_in 0 coil l=10n
+rsrc rf_in 0 50
+xlna vdd 0 vdd rf_in lna_out ib_lna lna
+xld vdd lna_out coil l=4n
+xs2d vdd 0 lna_out tp tn ib_s2d s2d
+xdet vdd 0 tp tn det_p det_n ib_det envdet
+xquench vdd 0 vdd vdd ib_quench vtail strobe quench
 
 * CODE SOURCES
-* The sweep counts down from 63 in blocks of eight codes. A code whose thermometer
-* bits changed gets the long window, and one whose b2 changed the middle one,
-* because the x1 decoder gates drive the bank slowly.
+* Each code bit is a sweep source in series with a fine-run source, and alterparam
+* silences one of the two. The sweep counts down from 63 in blocks of eight codes.
+* A code whose thermometer bits changed gets the long window and one whose b2
+* changed the middle one, because the x1 decoder gates drive the bank slowly.
 .param sweep=1 top=63 tstart=8n edge=50p
-.param long=6n middle=4.2n short=3.2n block={long+middle+6*short} window=6n
+.param long=7n middle=4.2n short=3.2n block={long+middle+6*short} window=6n
+.csparam tstart={tstart} long={long} middle={middle} short={short} window={window}
 .param e7={long} e6={e7+short} e5={e6+short} e4={e5+short} e3={e4+middle} e2={e3+short} e1={e2+short}
 vsweep0 code0 fine0 pwl(0 0 {edge} {sweep*vdd} {e7} {sweep*vdd} {e7+edge} 0 {e6} 0 {e6+edge} {sweep*vdd}
 + {e5} {sweep*vdd} {e5+edge} 0 {e4} 0 {e4+edge} {sweep*vdd} {e3} {sweep*vdd} {e3+edge} 0
@@ -62,26 +66,25 @@ set target = 3993e6
 set failed = 0
 
 * SWEEP OF ALL CODES AT 5 PS
-* Periods are timed over six cycles from the end of each settling time; trig/targ keeps
-* the full precision that a pair of absolute crossing times would lose.
+* Each window ends with 2 ns in which six periods are timed. A trig/targ measure
+* keeps the precision that two absolute crossing times lose late in the run.
 save v(tp) v(tn)
-tran 5p 243.2n 0 5p
+let stop = tstart + 8*(long + middle + 6*short)
+tran 5p $&stop 0 5p
 let vd = v(tp) - v(tn)
 let freq = 0*vector(64)
-let wstart = 8e-9
+let wstart = tstart
 let m = 0
 while m < 64
   let code = 63 - m
-  let length = 3.2e-9
-  let settle = 1.2e-9
+  let length = short
   if code % 4 = 3
-    let length = 4.2e-9
-    let settle = 2.2e-9
+    let length = middle
   end
   if code % 8 = 7
-    let length = 6e-9
-    let settle = 4e-9
+    let length = long
   end
+  let settle = length - 2e-9
   let from = wstart + settle
   let wend = wstart + length
   let span = 0
@@ -135,13 +138,14 @@ alterparam sweep = 0
 alterparam top = $top
 reset
 save v(tp) v(tn)
-tran 1p 26n 0 1p
+let stop = tstart + 3*window
+tran 1p $&stop 0 1p
 let vd = v(tp) - v(tn)
 let fine = 0*vector(3)
 let j = 0
 while j < 3
-  let from = 8e-9 + j*6e-9 + 4e-9
-  let wend = 8e-9 + (j + 1)*6e-9
+  let from = tstart + (j + 1)*window - 2e-9
+  let wend = tstart + (j + 1)*window
   let span = 0
   meas tran span trig vd val=0 rise=1 td=$&from targ vd val=0 rise=6 td=$&from
   meas tran first when vd=0 rise=6 td=$&from

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the receive bench from the waveforms that its deck writes."""
+import bisect
 import math
 import os
 import sys
@@ -9,6 +10,7 @@ FIRST_EDGE = 400e-9
 PERIOD = 100e-9
 SAMPLE_AFTER_EDGE = 50e-9  # mid low phase, after the register's clk-fall update
 DECAY_FROM, DECAY_SPAN = 2e-9, 10e-9  # envelope pair after clk falls, scaled to the low phase
+ENVELOPE_WINDOW = 0.3e-9  # a little over one carrier period
 START, STOP = 400e-9, 1200e-9
 COLUMNS = ("vtank", "vdet", "strobe", "clkq", "decision", "data", "psup")
 
@@ -84,16 +86,30 @@ def value_at(time, values, when):
 
 
 def peak_between(time, values, start, stop):
-    inside = [abs(v) for t, v in zip(time, values) if start <= t <= stop]
-    if not inside:
+    first = bisect.bisect_left(time, start)
+    last = bisect.bisect_right(time, stop)
+    if last <= first:
         raise MeasureError("no samples between %.3g and %.3g s" % (start, stop))
-    return max(inside)
+    return max(abs(v) for v in values[first:last])
+
+
+def envelope_minimum(time, values, start, stop, step=0.1e-9):
+    """Smallest envelope between start and stop; for a zero it marks the conductance crossing."""
+    lowest = None
+    moment = start
+    while moment <= stop:
+        level = peak_between(time, values, moment - ENVELOPE_WINDOW, moment)
+        lowest = level if lowest is None else min(lowest, level)
+        moment += step
+    if not lowest:
+        raise MeasureError("no envelope between %.3g and %.3g s" % (start, stop))
+    return lowest
 
 
 def decay_nepers(time, values, fall, low_phase):
     """Decay over the low phase, from the envelope's fall rate just after clk falls."""
-    first = peak_between(time, values, fall + DECAY_FROM - 0.3e-9, fall + DECAY_FROM)
-    second = peak_between(time, values, fall + DECAY_FROM + DECAY_SPAN - 0.3e-9, fall + DECAY_FROM + DECAY_SPAN)
+    first = peak_between(time, values, fall + DECAY_FROM - ENVELOPE_WINDOW, fall + DECAY_FROM)
+    second = peak_between(time, values, fall + DECAY_FROM + DECAY_SPAN - ENVELOPE_WINDOW, fall + DECAY_FROM + DECAY_SPAN)
     if first <= 0 or second <= 0:
         raise MeasureError("no envelope after the clock fall at %.0f ns" % (fall * 1e9))
     return math.log(first / second) * low_phase / DECAY_SPAN
@@ -145,6 +161,7 @@ def evaluate(columns, pattern=PATTERN, first_edge=FIRST_EDGE, period=PERIOD):
             "strobe": strobe - edge,
             "detector": value_at(time, columns["vdet"], strobe),
             "envelope": peak_between(time, columns["vtank"], strobe - 0.5e-9, strobe),
+            "start": envelope_minimum(time, columns["vtank"], edge + ENVELOPE_WINDOW, strobe),
             "setup": fall - (before[-1] if before else edge),
             "decay": decay_nepers(time, columns["vtank"], fall, period - (fall - edge)),
             "hold": (after[0] if after else fall + period) - fall,
@@ -164,6 +181,8 @@ def evaluate(columns, pattern=PATTERN, first_edge=FIRST_EDGE, period=PERIOD):
         "zero_detector_max_mv": 1e3 * max(bit["detector"] for bit in zeros),
         "strobe_delay_min_ns": 1e9 * min(bit["strobe"] for bit in bits),
         "strobe_delay_max_ns": 1e9 * max(bit["strobe"] for bit in bits),
+        "zero_growth_min_np": min(math.log(bit["envelope"] / bit["start"]) for bit in zeros),
+        "zero_growth_max_np": max(math.log(bit["envelope"] / bit["start"]) for bit in zeros),
         "quench_decay_min_np": min(bit["decay"] for bit in ones),
         "latch_setup_min_ns": 1e9 * min(bit["setup"] for bit in bits),
         "latch_hold_min_ns": 1e9 * min(bit["hold"] for bit in bits),

@@ -15,7 +15,7 @@ def square(time, start, stop):
     return VDD if start <= time < stop else 0.0
 
 
-def synthetic(one_levels, zero_levels, received="10110010", strobe_delay=7e-9, power=10e-3, decay_rate=0.12e9):
+def synthetic(one_levels, zero_levels, received="10110010", strobe_delay=7e-9, power=10e-3, decay_rate=0.12e9, zero_growth=3.0):
     """Waveforms of eight bits with the detector level of each bit held from the strobe on."""
     levels = iter(one_levels)
     zeros = iter(zero_levels)
@@ -39,10 +39,13 @@ def synthetic(one_levels, zero_levels, received="10110010", strobe_delay=7e-9, p
         elif inside and bit > 0:
             registered = VDD if received[bit - 1] == "1" else 0.0
         envelope = 0.4 if (inside and receive.PATTERN[bit] == "1") else 0.02
+        if inside and receive.PATTERN[bit] == "0" and phase < strobe_delay - 1e-9:
+            envelope = 0.02 * math.exp(-zero_growth)
         if inside and phase >= 25e-9:
             envelope *= math.exp(-decay_rate * (phase - 25e-9))
         columns["time"].append(t)
-        columns["vtank"].append(envelope * math.sin(2 * math.pi * 4e9 * t))
+        # a carrier sampled at its peaks, alternating in sign
+        columns["vtank"].append(envelope if index % 2 else -envelope)
         columns["vdet"].append(detector)
         columns["strobe"].append(strobe)
         columns["clkq"].append(clock)
@@ -68,6 +71,12 @@ def test_quench_decay():
     assert figures["quench_decay_min_np"] == pytest.approx(9.0, rel=0.05)
     slow, _ = receive.evaluate(synthetic([0.06] * 4, [0.01] * 4, decay_rate=0.06e9))
     assert slow["quench_decay_min_np"] == pytest.approx(4.5, rel=0.05)
+
+
+def test_zero_growth():
+    figures, _ = receive.evaluate(synthetic([0.06] * 4, [0.01] * 4, zero_growth=3.0))
+    assert figures["zero_growth_max_np"] == pytest.approx(3.0, rel=0.02)
+    assert figures["zero_growth_min_np"] == pytest.approx(3.0, rel=0.02)
 
 
 def test_worst_in_both_orders():
