@@ -56,8 +56,9 @@ been made yet; until they are, the fix rests on the runs that are named.
      - The detector bench prints min(Vds - Vdsat) of every detector device
        and the offset bench that of the comparator's input pair when its
        drains reach vdd/2, at each corner. The latch and its switches are
-       left out because they switch rail to rail by design. The receive
-       row runs at ss_1p08V_m40C.
+       left out because they switch rail to rail by design. The rows
+       detector_headroom and comparator_headroom hold both above zero, and
+       the receive row runs at ss_1p08V_m40C.
    * - R5
      - The gain budget left out the LNA drain capacitance, so the front end
        falls short of 24 dB.
@@ -106,8 +107,10 @@ been made yet; until they are, the fix rests on the runs that are named.
        rather than a level of the tail ramp. The plateau is a fixed mirror
        ratio of the reference current.
      - The receive bench prints the zero's growth from the crossing to the
-       strobe at every corner, held between 2 and 4 Np by the rows
-       strobe_growth_low and strobe_growth_high.
+       strobe at every corner, against the rows strobe_growth_low and
+       strobe_growth_high. Both are missed (0.5 Np at ss_1p08V_m40C,
+       5.6 Np at ff_1p32V_m40C), so this case is still open, although every
+       corner receives 8 of 8 bits.
    * - R11
      - A pre-bias just below critical leaves millivolts of a one in the
        tank at the next edge, and with 20% spread never quenches.

@@ -148,3 +148,19 @@ Hold latch operating point
    The hold latch's operating point came out at 0 at one corner and 1 at
    another, so a test that started from it could pass without a decision.
    The detector bench now starts the latch opposite to the expected answer.
+
+Growth to the strobe
+--------------------
+
+Attempt 1
+   The plan's window of 2 to 4 Np of growth from the conductance crossing
+   to the strobe is not held. The receive bench, with seeded input noise,
+   gives a zero 4.1 to 5.6 Np at ff_1p32V_m40C and 0.5 to 3.9 Np at
+   ss_1p08V_m40C. The strobe is a replica ramp whose delay follows the
+   reference current (5.6 ns at the fast corner, 10.8 ns at the slow cold
+   one), while the tail plateau moves from about 1.6 to 2.9 times critical
+   over the corners, so growth rate and delay do not cancel. All four
+   corners still read 8 of 8 with a detector step of 57 mV or more. The
+   estimate divides the envelope at the strobe by its least value before
+   it, which the injected noise sets, so it varies by up to 3 Np from one
+   zero to the next at the same corner.
