@@ -29,7 +29,7 @@ Each 100 ns bit starts on the rising edge of `clk`. The quench releases the
 tail from a pre-bias of one ninth of its plateau, and the tank conductance
 crosses zero about 2 ns after the edge, as the UWB pulse (centred 3 ns after
 the edge) arrives. A one grows from the injected pulse and a zero from
-noise. The strobe rises 6 to 11 ns after the edge, the comparator compares
+noise. The strobe rises 5.6 to 11 ns after the edge, the comparator compares
 the detector output against its replica with a threshold built into its
 input pair, and an SR latch holds the decision until the kit flip-flop
 registers it on the falling edge of `clk`. The low phase of `clk` quenches
@@ -49,7 +49,38 @@ the tank.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from one `make check` run (the whole `signoff run
+signoff/rebeq.toml`, 12.6 minutes on 8 cores) of commit 4fa1895 in a clean
+clone, on the schematics, with no layout extracted. Rows
+marked *(core extracted)* in the specification are judged on the schematic
+until the oscillator core is drawn.
+
+| Row | Limit | tt_1p20V_25C | ss_1p08V_105C | ss_1p08V_m40C | ff_1p32V_m40C |
+|---|---|---|---|---|---|
+| receive, bits of 10110010 | 8 | 8 | 8 | 8 | 8 |
+| average power (mW) | at most 16, typical | 9.65 | | | |
+| detector step, one less zero (mV) | 4 offset sigma | 133.0 | 59.4 | 57.3 | 175.2 |
+| comparator offset sigma, 30 samples (mV) | (stretch) | 2.44 | 2.48 | 2.21 | 2.82 |
+| step over offset sigma | at least 4 | 54.6 | 24.0 | 25.9 | 62.1 |
+| front-end gain, quenched off (dB) | at least 24 | 32.0 | 30.1 | 33.0 | 32.6 |
+| worst S11, 3.75 to 4.25 GHz (dB) | at most -8 | -25.4 | -22.9 | -25.2 | -22.4 |
+| best code's error from 3.993 GHz (MHz) | at most 10 | 3.6 | 5.0 | 4.9 | 0.8 |
+| largest bank step (MHz) | at most 15 | 12.1 | 12.0 | 12.0 | 12.3 |
+| bank range (MHz) | at least 600 | 678 | 663 | 669 | 685 |
+| power-down current, 1.32 V, 105 C, fast (uA) | at most 5 | | | | 4.43 |
+| bias start-up (ns) | at most 200 | 124 | 138 | 147 | 107 |
+
+The project holds six more rows of its own. The one's envelope decays by
+33 to 39 Np over the low phase (at least 9), and the gain bench's tail
+current stays under 0.13 uA (at most 13). The growth of a zero from the
+conductance crossing to the strobe misses its 2 to 4 Np window (0.5 Np at
+ss_1p08V_m40C, 5.6 Np at ff_1p32V_m40C) and stands in `signoff/pending`.
+The detector keeps at least 103 mV of Vds over Vdsat on every device and the
+comparator's input pair at least 232 mV, both at the slow corners.
+
+The real-number model, the wake-up sequencer, the drawn core, the
+datasheet and the planted faults are not built yet; `signoff/pending` lists
+them with every unmet row.
 
 ## Tools
 
