@@ -44,7 +44,7 @@ let cin = abs(cin)
 echo "det_cin_ff = $&cin"
 destroy all
 
-foreach ib 35 50 65
+foreach ib 25 50 65
   let ibv = $ib*1e-6
   set ibv = "$&ibv"
   alterparam ibias = $ibv
@@ -158,7 +158,7 @@ end
 
 * SATURATED ONE AND RECOVERY
 alterparam amp = 1.0
-alterparam ibias = 35e-6
+alterparam ibias = 25e-6
 reset
 save v(outp) v(outn) v(vdd)
 tran 10p 86n

@@ -3,10 +3,12 @@
 .include spice/rebeq.spice
 
 * SUPPLY AND BIAS
+* The receiver's own reference feeds every block, so its corner spread
+* reaches the gain.
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 1k
-ibs2d vdd ibs2d 50u
+xbias vdd 0 en iblna ibs2d ibquench ibdet bias
 
 * SOURCE AND LNA
 * Vs is 1 V open circuit, so the matched input carries Vs/2.
@@ -14,7 +16,6 @@ vsrc src 0 dc 0 ac 0
 rsrc src rf_in 50
 xls rf_in 0 coil l=10n
 vlna vdd vddlna 0
-iblna vddlna iblna 50u
 xld vddlna lnaout coil l=4n
 xlna vddlna 0 en rf_in lnaout iblna lna
 iload 0 lnaout dc 0 ac 0
@@ -32,7 +33,6 @@ voscvss oscvss 0 0
 xosc vdd oscvss tp tn 0 en b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 osc_core
 
 * DETECTOR LOAD
-ibdet vdd ibdet 50u
 xdet vdd 0 tp tn detp detn ibdet envdet
 
 * BANK CODE

@@ -3,11 +3,11 @@
 .include spice/rebeq.spice
 
 * SUPPLY AND BIAS
+* The receiver's own reference sets the LNA current and with it the match.
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 1k
-iblna vdd iblna 50u
-ibs2d vdd ibs2d 50u
+xbias vdd 0 en iblna ibs2d ibquench ibdet bias
 
 * PORT AND LNA
 * A 1 V open-circuit source behind 50 ohm, so S11 = 2 v(rf_in) - 1.
@@ -24,7 +24,6 @@ xs2d vdd 0 lnaout tp tn ibs2d s2d
 xlp vdd tp coil l=1n
 xln vdd tn coil l=1n
 xosc vdd 0 tp tn 0 en b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 osc_core
-ibdet vdd ibdet 50u
 xdet vdd 0 tp tn detp detn ibdet envdet
 xdec c0 c1 c2 c3 c4 c5 b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 vdd 0 bank_decoder
 vcode one 0 {vdd}

@@ -164,3 +164,14 @@ Attempt 1
    estimate divides the envelope at the strobe by its least value before
    it, which the injected noise sets, so it varies by up to 3 Np from one
    zero to the next at the same corner.
+
+Benches
+-------
+
+Ideal bias in the front-end benches
+   The gain and S11 benches first fed the LNA, S2D and detector from ideal
+   50 uA sources. The receiver's own reference gives 28.6 uA at
+   ss_1p08V_m40C, where the LNA then runs at 1.09 mA and the S2D at
+   2.9 mA, so those benches read 33.0 dB and -25.2 dB there instead of
+   28.2 dB and -16.2 dB. Both benches now take their currents from the bias
+   cell, and the detector bench sweeps ib from 25 uA.
