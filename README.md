@@ -50,7 +50,7 @@ the tank.
 ## Results
 
 All figures below are from one `make check` run (the whole `signoff run
-signoff/rebeq.toml`, 12.6 minutes on 8 cores) of commit 4fa1895 in a clean
+signoff/rebeq.toml`, 12.8 minutes on 8 cores) of commit 540e1da in a clean
 clone, on the schematics, with no layout extracted. Rows
 marked *(core extracted)* in the specification are judged on the schematic
 until the oscillator core is drawn.
@@ -62,8 +62,8 @@ until the oscillator core is drawn.
 | detector step, one less zero (mV) | 4 offset sigma | 133.0 | 59.4 | 57.3 | 175.2 |
 | comparator offset sigma, 30 samples (mV) | (stretch) | 2.44 | 2.48 | 2.21 | 2.82 |
 | step over offset sigma | at least 4 | 54.6 | 24.0 | 25.9 | 62.1 |
-| front-end gain, quenched off (dB) | at least 24 | 32.0 | 30.1 | 33.0 | 32.6 |
-| worst S11, 3.75 to 4.25 GHz (dB) | at most -8 | -25.4 | -22.9 | -25.2 | -22.4 |
+| front-end gain, quenched off (dB) | at least 24 | 31.5 | 29.7 | 28.2 | 31.9 |
+| worst S11, 3.75 to 4.25 GHz (dB) | at most -8 | -25.4 | -21.2 | -16.2 | -24.2 |
 | best code's error from 3.993 GHz (MHz) | at most 10 | 3.6 | 5.0 | 4.9 | 0.8 |
 | largest bank step (MHz) | at most 15 | 12.1 | 12.0 | 12.0 | 12.3 |
 | bank range (MHz) | at least 600 | 678 | 663 | 669 | 685 |
