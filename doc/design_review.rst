@@ -73,8 +73,9 @@ been made yet; until they are, the fix rests on the runs that are named.
      - high
      - Absolute frequency comes from a 1 ps run around the best code. Steps
        and range come from the 5 ps sweep.
-     - Tuning bench. A 1 ps against 0.5 ps comparison and a timed
-       ``signoff run -j 2`` are *to come*.
+     - Tuning bench. A 1 ps against 0.5 ps run at typical, on the bank
+       before its final sizing, agreed within 0.16 MHz; the same at every
+       corner and a timed ``signoff run -j 2`` are *to come*.
    * - R7
      - Supply ripple reaches one S2D gate only, so a ripple edge rings the
        tank differentially and can start a zero early.
