@@ -155,13 +155,14 @@ def evaluate(columns, pattern=PATTERN, first_edge=FIRST_EDGE, period=PERIOD):
         received = value_at(time, columns["data"], edge + SAMPLE_AFTER_EDGE) > half
         before = [t for t in changes if edge < t <= fall]
         after = [t for t in changes if fall < t < fall + period]
+        envelope = peak_between(time, columns["vtank"], strobe - 0.5e-9, strobe)
         bits.append({
             "sent": symbol == "1",
             "received": received,
             "strobe": strobe - edge,
             "detector": value_at(time, columns["vdet"], strobe),
-            "envelope": peak_between(time, columns["vtank"], strobe - 0.5e-9, strobe),
-            "start": envelope_minimum(time, columns["vtank"], edge + ENVELOPE_WINDOW, strobe),
+            "envelope": envelope,
+            "growth": math.log(envelope / envelope_minimum(time, columns["vtank"], edge + ENVELOPE_WINDOW, strobe)),
             "setup": fall - (before[-1] if before else edge),
             "decay": decay_nepers(time, columns["vtank"], fall, period - (fall - edge)),
             "hold": (after[0] if after else fall + period) - fall,
@@ -181,8 +182,8 @@ def evaluate(columns, pattern=PATTERN, first_edge=FIRST_EDGE, period=PERIOD):
         "zero_detector_max_mv": 1e3 * max(bit["detector"] for bit in zeros),
         "strobe_delay_min_ns": 1e9 * min(bit["strobe"] for bit in bits),
         "strobe_delay_max_ns": 1e9 * max(bit["strobe"] for bit in bits),
-        "zero_growth_min_np": min(math.log(bit["envelope"] / bit["start"]) for bit in zeros),
-        "zero_growth_max_np": max(math.log(bit["envelope"] / bit["start"]) for bit in zeros),
+        "zero_growth_min_np": min(bit["growth"] for bit in zeros),
+        "zero_growth_max_np": max(bit["growth"] for bit in zeros),
         "quench_decay_min_np": min(bit["decay"] for bit in ones),
         "latch_setup_min_ns": 1e9 * min(bit["setup"] for bit in bits),
         "latch_hold_min_ns": 1e9 * min(bit["hold"] for bit in bits),
