@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= /usr/bin/python3
 CORNER ?= tt_1p20V_25C
 
-.PHONY: all netlists symbols receive bench check test signoff clean
+.PHONY: all netlists symbols layout plots-layout receive bench check test signoff clean
 
 all: netlists
 
@@ -22,6 +22,29 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 build/xschem:
 	mkdir -p $@ $(HOME)/.xschem
 
+# drawn oscillator core, from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/osc_core.gds build/layout/osc_core.merged.spice
+
+build/layout/osc_core.gds: layout/osc_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/osc_core.tcl > osc_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout for osc_core, see build/layout/osc_core.log"; exit 1; }
+
+# the benches simulate this folded netlist, see signoff/rebeq.toml
+build/layout/osc_core.merged.spice: build/layout/osc_core.gds layout/extract.tcl layout/merge_fingers.py
+	rm -f $@ build/layout/osc_core.flat.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/extract.tcl > extract.log 2>&1
+	@test -s build/layout/osc_core.flat.spice || { echo "magic wrote no extraction, see build/layout/extract.log"; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/osc_core.flat.spice $@
+
+plots-layout: doc/plots/osc_core_layout.png
+
+doc/plots/osc_core_layout.png: build/layout/osc_core.gds doc/plots/layout.py
+	$(PYTHON_EXE) doc/plots/layout.py $< $@
+
 # symbols are generated from the schematics and committed
 symbols:
 	mkdir -p $(HOME)/.xschem
@@ -30,23 +53,51 @@ symbols:
 	done
 
 # one bench at one corner while designing
-bench: netlists
+bench: netlists layout
 	signoff sim signoff/rebeq.toml $(BENCH) --corner $(CORNER)
 
-receive: netlists
+receive: netlists layout
 	signoff sim signoff/rebeq.toml receive --corner tt_1p20V_25C
 
 # pytest comes from Debian's python3-pytest, which .ci/run installs
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/rebeq.toml
 
 # what CI runs: unit tests of the measurement scripts, then the whole sign-off
-check: test netlists
+check: test netlists layout
 	status=0; signoff run signoff/rebeq.toml || status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# REVIEW SWEEPS AND CORNER CROSSINGS
+# Each point is one signoff sim run in a folder of its own, so make -j 2 runs
+# two at a time. Points rerun on every call, so that they see the circuits as
+# they are, and a failed run is recorded in the results under doc/runs.
+SWEEPS := sweep-pulse sweep-ripple sweep-patterns sweep-bank-mismatch sweep-tuning-step crossings
+SWEEP_LOGS := build/work/sweeps-logs
+
+.PHONY: sweeps $(SWEEPS) FORCE
+
+# -k, so that a sweep that does not hold leaves the others running
+sweeps:
+	$(MAKE) -k $(SWEEPS)
+
+# the point lists come from sweeps/sweeps.py, and only when a sweep is asked for
+ifneq ($(filter sweeps $(SWEEPS),$(MAKECMDGOALS)),)
+define sweep_rule
+$(1): $$(patsubst %,$$(SWEEP_LOGS)/%.log,$$(shell $$(PYTHON) sweeps/sweeps.py points $(1)))
+	$$(PYTHON) sweeps/sweeps.py report $(1)
+endef
+$(foreach sweep,$(SWEEPS),$(eval $(call sweep_rule,$(sweep))))
+endif
+
+# SWEEP_SCHEMATIC=1 simulates the schematics where a layout exists
+$(SWEEP_LOGS)/%.log: FORCE | netlists layout
+	SWEEPS_SCHEMATIC=$(SWEEP_SCHEMATIC) $(PYTHON) sweeps/sweeps.py run $*
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -44,7 +44,7 @@ let cin = abs(cin)
 echo "det_cin_ff = $&cin"
 destroy all
 
-foreach ib 25 50 65
+foreach ib 25 50 65 80
   let ibv = $ib*1e-6
   set ibv = "$&ibv"
   alterparam ibias = $ibv

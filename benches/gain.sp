@@ -22,7 +22,7 @@ iload 0 lnaout dc 0 ac 0
 
 * S2D AND TANK
 vs2dvss s2dvss 0 0
-xs2d vdd s2dvss lnaout tp tn ibs2d s2d
+xs2d vdd s2dvss lnaout tp tn ibs2d en s2d
 xlp vdd tp coil l=1n
 xln vdd tn coil l=1n
 itank tn tp dc 0 ac 0
@@ -162,6 +162,8 @@ let headroom = min(headroom, @n.xs2d.xm8.nsg13_lv_nmos[vds] - @n.xs2d.xm8.nsg13_
 let headroom = min(headroom, abs(@n.xs2d.xm9.nsg13_lv_pmos[vds]) - abs(@n.xs2d.xm9.nsg13_lv_pmos[vdss]))
 let headroom = min(headroom, abs(@n.xs2d.xm10.nsg13_lv_pmos[vds]) - abs(@n.xs2d.xm10.nsg13_lv_pmos[vdss]))
 let headroom = min(headroom, @n.xs2d.xm11.nsg13_lv_nmos[vds] - @n.xs2d.xm11.nsg13_lv_nmos[vdss])
+let headroom = min(headroom, @n.xs2d.xm12.nsg13_lv_nmos[vds] - @n.xs2d.xm12.nsg13_lv_nmos[vdss])
+let headroom = min(headroom, abs(@n.xs2d.xm13.nsg13_lv_pmos[vds]) - abs(@n.xs2d.xm13.nsg13_lv_pmos[vdss]))
 let s2d_headroom_mv = headroom*1e3
 echo "s2d_headroom_mv = $&s2d_headroom_mv"
 

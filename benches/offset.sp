@@ -1,15 +1,19 @@
 Comparator trip point and offset, driven from the envelope detector
 
 * typical trip point with no mismatch, inp less inn at the comparator pins
-.param thr_nominal_mv=16.43
-.param vdiff=0 ibias=50u
+.param thr_nominal_mv=15.84
+.param vdiff=0
 
 * carries the threshold into the control block
 vthr thr 0 {thr_nominal_mv}
 
 * SUPPLY AND BIAS
+* The receiver's own reference feeds the detector. Its other outputs are left
+* open, since their blocks do not load ib_det.
 vdd vdd 0 {vdd}
-iib vdd ib {ibias}
+ven enin 0 {vdd}
+ren enin en 1k
+xbias vdd 0 en ib_lna ib_s2d ib_quench ib bias
 
 * DETECTOR AS SOURCE
 * The series source adds the trial difference. The trip point is read at the
@@ -41,6 +45,7 @@ set tstep = 20p
 alterparam vdiff = $lo
 reset
 save v(thr) v(xcmp.op) v(xcmp.on) v(outp) v(outn) v(out) v(vdd) v(xcmp.xp) v(xcmp.tail)
+save @n.xdet.xm8.nsg13_lv_nmos[ids]
 save @n.xcmp.xm4.nsg13_lv_pmos[vds] @n.xcmp.xm4.nsg13_lv_pmos[vdss] @n.xcmp.xm4.nsg13_lv_pmos[vgt]
 save @n.xcmp.xm6.nsg13_lv_pmos[vds] @n.xcmp.xm6.nsg13_lv_pmos[vdss] @n.xcmp.xm6.nsg13_lv_pmos[vgt]
 tran $tstep 3n
@@ -77,6 +82,7 @@ else
   let dropmv = 1000*drop
   let detoff = 1000*off
   let cm = 1000*v(outn)[0]
+  let ibua = 1e6*@n.xdet.xm8.nsg13_lv_nmos[ids][0]
   let thrv = v(thr)[0]
   set detoff = "$&detoff"
   set thr = "$&thrv"
@@ -85,6 +91,11 @@ else
   echo "comp_tail_drop_mv = $&dropmv"
   echo "det_offset_mv = $&detoff"
   echo "det_cm_mv = $&cm"
+  echo "det_ib_ua = $&ibua"
+  if ibua < 10
+    echo "error: the reference did not start"
+    set failed = 1
+  end
 end
 destroy all
 

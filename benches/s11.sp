@@ -20,7 +20,7 @@ xlna vdd 0 en rf_in lnaout iblna lna
 * LOAD CHAIN
 * The bank sits at mid-scale, since the input match hardly depends on the tank
 * tuning.
-xs2d vdd 0 lnaout tp tn ibs2d s2d
+xs2d vdd 0 lnaout tp tn ibs2d en s2d
 xlp vdd tp coil l=1n
 xln vdd tn coil l=1n
 xosc vdd 0 tp tn 0 en b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 osc_core

@@ -14,7 +14,7 @@ xls rf_in 0 coil l=10n
 rsrc rf_in 0 50
 xlna vdd 0 vdd rf_in lna_out ib_lna lna
 xld vdd lna_out coil l=4n
-xs2d vdd 0 lna_out tp tn ib_s2d s2d
+xs2d vdd 0 lna_out tp tn ib_s2d vdd s2d
 xdet vdd 0 tp tn det_p det_n ib_det envdet
 xquench vdd 0 vdd vdd ib_quench vtail strobe quench
 

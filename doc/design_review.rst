@@ -6,6 +6,8 @@ it and worked from the specification and the plan alone. A second review of
 the plan added R10 to R12. Each row gives the failing case, its severity,
 the fix and the test or run that covers it. Runs marked *to come* have not
 been made yet; until they are, the fix rests on the runs that are named.
+R13 to R18 come from a review of the first landed design, and D1 to D3
+from the review of the new strobe, which changed the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -128,3 +130,77 @@ been made yet; until they are, the fix rests on the runs that are named.
        gate to vss.
      - The gain bench measures the tail current and prints no gain above
        13 uA, 1% of critical. The row gain_tail_off holds the current too.
+   * - R13
+     - At ff, 1.32 V, 105 C the reference current strobe rose 3.7 ns after
+       the edge, so a one whose pulse is centred 4.5 ns after the edge was
+       lost.
+     - high
+     - The strobe is an RC delay of an rppd resistor and a MIM capacitor,
+       tripped at 0.6 vdd from an rppd divider, which does not follow the
+       reference current.
+     - The growth bench prints the strobe delay. The rows strobe_delay
+       (four corners) and strobe_delay_fast_hot (ff, 105 C, 1.08 and
+       1.32 V) hold it to 5 to 12 ns. The pulse-centre sweep is a make
+       target, with its results in doc/runs.
+   * - R14
+     - The growth of a zero to the strobe spans 0.5 to 5.6 Np over the
+       corners.
+     - high
+     - The strobe no longer follows the reference, and the tail was
+       doubled to stay saturated at ss_1p08V_105C. The growth bench gives
+       2.06 to 4.93 Np on the drawn core, so the high side is still missed
+       at tt_1p20V_25C and ff_1p32V_m40C (attempts 2 and 3 in the failure
+       log).
+     - The growth bench, a 10 uV carrier kick before the crossing and no
+       noise, at every corner, with the rows strobe_growth_low (met) and
+       strobe_growth_high (pending).
+   * - R15
+     - The S2D tail reference's cascode leaves saturation at ff, 1.08 V,
+       105 C.
+     - medium
+     - The cascode has its own gate from a diode and a PMOS copy. The
+       reference gives up to 79 uA at ff, 1.32 V, 105 C, which is the
+       design case.
+     - The gain bench prints the least Vds - Vdsat of the S2D devices,
+       held above zero by the rows s2d_headroom and s2d_headroom_fast_hot.
+       The detector bench sweeps ib to 80 uA.
+   * - R16
+     - Power-down was judged at code 32 only, while code 0 leaks more in
+       the bank.
+     - medium
+     - The S2D has an enable that turns off its bias and tail.
+     - The powerdown bench runs codes 0 and 63 with clk running and
+       stopped and prints the worst (3.89 uA at code 0). The 3.5 uA aim
+       is not met.
+   * - R17
+     - A -10 dBm interferer at 2.4 GHz lifts a zero's detector level to
+       within one offset sigma of the threshold.
+     - medium
+     - *to come*
+     - An interferer bench at 2.4 and 5.8 GHz at every corner, *to come*.
+   * - R18
+     - The offset bench fed the detector from an ideal current source.
+     - low
+     - The offset bench takes ib from the bias cell.
+     - Offset bench.
+   * - D1
+     - The strobe comparator's 2 um PMOS load leaves its pair in triode at
+       fs, 1.08 V, 105 C, where a review deck put the strobe at 12.75 ns.
+     - high
+     - The load was widened to 8 um.
+     - The growth bench at the slow corners (9.7 ns). The fs crossing is
+       listed in the crossing runs.
+   * - D2
+     - With strobe times that hold over corners, the growth rates still
+       span about 5 to 1, so no RC strobe meets the 2 to 4 Np window.
+     - high
+     - None yet. The row strobe_growth_high stays pending with three
+       recorded attempts.
+     - Growth bench.
+   * - D3
+     - With en low the comparator output floats and the strobe sits high,
+       and it falls when the reference starts rather than on a clock edge.
+     - low
+     - The first strobe inverter is a NAND with en.
+     - The powerdown bench, whose receiver draws no extra current with the
+       strobe low.

@@ -112,6 +112,42 @@ Cascode headroom
    cold corner. At 0.26 um the cascode needs less Vgs and the margin
    returned.
 
+S2D reference cascode out of saturation at the fast hot crossing
+   The reference cascode (M7) sat at the pair's current density with its
+   gate on the pair's bias, so that M6 saw the tail's Vds. At ff, 105 C the
+   reference gives 66.7 uA at 1.08 V and 79 uA at 1.32 V, and the 10 um
+   fingers of M5 and M6 then had only 0.40 V of Vgs to share between M6's
+   Vdsat (0.18 V) and M7's (0.24 V). The gain bench read -71.5 mV of
+   margin at 1.08 V and -120 mV at 1.32 V. No width of M7 on the shared
+   gate could fix it, because a wider M7 raises M6's Vds by as much as it
+   lowers its own Vdsat. M5 and M6 moved to 5 um fingers for more Vgs,
+   M7 to a low density with its own gate from a diode (M12) fed by a
+   PMOS copy of the bias branch, and the bias diode was narrowed to keep
+   the tail above its Vdsat. The least margin over M1 to M13 is now
+   18 mV at ff, 1.32 V, 105 C and 35 mV at 1.08 V (gain bench,
+   schematic).
+
+Wide single fingers
+   A first sizing used single fingers of 20 um and more, and the kit model
+   gave a 20 um PMOS finger less current than a 10 um one, while an NMOS
+   finger of 10 um gives 20% more current a micron than one of 5 um. The
+   new devices use fingers of 5 um at most, and M5 and M6 share one
+   finger width so that their ratio holds.
+
+S2D leakage through the tank with en low
+   The S2D had no enable. With the reference off, its 1000 um tail leaked
+   1.19 uA from the tank coils through the cascodes and the pair at
+   ff, 1.32 V, 105 C, with its gate 41 mV up on the bias cell's leakage,
+   and the powerdown bench read 4.43 uA for the macro at code 32.
+   The S2D now has an ``en`` pin that pulls ``ib`` to vss, turns the bias
+   branch's PMOS off and takes the cascode gates (``cg``, bypassed to vdd
+   by 2 pF) to vss, and its tail is half as wide. The S2D share fell from
+   1.39 to about 0.35 uA, but the macro still draws 3.89 uA at code 0
+   against the 3.5 uA aimed at (powerdown bench, ff_1p32V_m40C at
+   105 C, schematic). The rest is the envelope detector (1.27 uA), the
+   bank's varactor leakage at code 0 (about 0.9 uA), the bias cell
+   (0.45 uA) and the quench (0.38 uA).
+
 Detector and comparator
 -----------------------
 
@@ -165,6 +201,70 @@ Attempt 1
    it, which the injected noise sets, so it varies by up to 3 Np from one
    zero to the next at the same corner.
 
+Noise-limited growth estimate
+   The receive bench read the growth of a zero from the least envelope
+   before the strobe, which the seeded noise sets, so the same corner gave
+   figures up to 3 Np apart. The rows moved to the growth bench, which
+   kicks the tank with a 10 uV carrier burst 0.5 ns before the clock edge
+   and reads the envelope from its minimum at the crossing to the strobe,
+   with no noise. On the first design it reads 1.95 Np at tt_1p20V_25C,
+   0.39 Np at ss_1p08V_105C, 1.69 Np at ss_1p08V_m40C, 3.29 Np at
+   ff_1p32V_m40C and 1.47 Np at ff, 1.32 V, 105 C, where the strobe came
+   3.59 ns after the edge.
+
+Attempt 2
+   A second constant-gm loop inside the quench cell, built from 0.13 um
+   devices at the pair's current density with an rppd source resistor,
+   fed the tail instead of the bias cell's reference, so that the pair's
+   gm would track 1/R. The strobe was left as before. Growth came out at
+   0.15 Np at ss_1p08V_105C, 3.2 Np at ss_1p08V_m40C, 1.97 Np at
+   tt_1p20V_25C and 4.28 Np at ff_1p32V_m40C. An AC scan of the tank's
+   net conductance against the tail current showed why: the tank loss is
+   2.14 to 2.20 mS at every corner, but the pair needs about 2.8 mA at
+   ss_1p08V_105C for the negative conductance that 2.0 mA gives at
+   tt_1p20V_25C and 1.85 mA at ff_1p32V_m40C. The short-channel loop runs
+   in strong inversion, where gm R is not constant, and it gave 17% less
+   current at 105 C than at 25 C. A loop with a width ratio of 1.5 instead
+   of 4 did no better, because the two devices sit at different drain
+   voltages and the drain-induced threshold shift swamps the 40 mV that
+   sets the loop. The loop was dropped.
+
+Attempt 3
+   The strobe is now an RC delay of the kinds that hold over corners: an
+   rppd resistor charges a MIM capacitor from vdd during the high phase,
+   and a comparator trips when the node passes 0.6 vdd from an rppd
+   divider. With the old plateau the slow corners grew only 1.3 Np,
+   because the 80 um tail fell into triode at ss_1p08V_105C (Vds 0.25 V
+   against a Vdsat of 0.31 V). The tail and its master were doubled, and
+   the ramp current raised from 2 to 2.1 times the reference. A weak
+   inversion PTAT loop was tried for the plateau on the way, and gave the
+   same spread over corners as the constant-gm reference, so it was not
+   kept. On the drawn core the growth bench gives a strobe of 7.7 ns at
+   tt_1p20V_25C, 9.7 ns at both slow corners, 6.1 ns at ff_1p32V_m40C and
+   6.2 to 6.5 ns at ff, 105 C, inside the 5 to 12 ns that a one's pulse
+   needs. Growth is 4.29 Np at tt_1p20V_25C, 2.06 Np at ss_1p08V_105C,
+   2.49 Np at ss_1p08V_m40C and 4.93 Np at ff_1p32V_m40C, and 3.07 and
+   4.92 Np at ff, 105 C, 1.08 and 1.32 V. The plateau moves the slow and
+   fast corners together, and a 22% cut dropped the slow corners to
+   0.6 Np, so no single ratio holds the 2 to 4 Np window. Its cause is
+   unchanged from attempt 1: the reference follows 1/(mu R^2) with a 1 um
+   device, while the pair's critical current follows its own short-channel
+   mobility and not R. strobe_growth_low is met, strobe_growth_high stays
+   pending with these figures.
+
+Strobe comparator headroom
+   The first strobe comparator had a 2 um PMOS diode that needed about
+   0.76 V of Vsg for the whole tail current, which left its input pair in
+   triode at 1.08 V and 105 C. Its output crept up behind the RC node, and
+   a review deck at fs, 1.08 V, 105 C found the strobe at 12.75 ns. The
+   mirror load was widened to 8 um, which gives 9.6 ns there in the same
+   deck and 9.7 ns at ss_1p08V_105C in the growth bench.
+
+Strobe high in power-down
+   With en low the comparator has no tail current, so its output floated
+   and the strobe sat at vdd. The first inverter became a NAND with en, so
+   the latch clock is low in power-down and rises only on a strobe.
+
 Benches
 -------
 
@@ -175,3 +275,60 @@ Ideal bias in the front-end benches
    2.9 mA, so those benches read 33.0 dB and -25.2 dB there instead of
    28.2 dB and -16.2 dB. Both benches now take their currents from the bias
    cell, and the detector bench sweeps ib from 25 uA.
+
+Layout
+------
+
+Wire loads in the LVS netlist
+   The schematic still held C3 and C4, the 20 fF estimates of tank wiring,
+   which LVS refuses as ideal elements. Both were removed once the drawn
+   core replaced the schematic in the benches.
+
+Select enclosure at the tier gates
+   The 0.5 um tier-gate devices with a guard ring and a gate contact on one
+   side only left 0.25 um between the gate and the ring's select layer,
+   under the 0.30 um of pSD.i and pSD.j. Drawing both gate contacts moves
+   the ring out far enough.
+
+Generator stubs in the tier gates
+   The generator's own Via1 stubs on the 0.5 um devices were too small
+   for the Metal2 area rule where unused, and came within 0.06 um of the
+   gate risers. The tier-gate devices are now generated without vias, and
+   the script draws its own Via1 and risers at the spacing it needs.
+
+Notches at the pair's gate straps
+   A Metal2 strap that only half covered the generator's gate stubs left
+   notches under the 0.21 um Metal2 space. The strap now covers the whole
+   gate bar and its stubs.
+
+TopVia1 enclosure in the pin stacks
+   TopVia1 drawn over the whole stack sat 0.14 um from the edge of
+   TopMetal1, which needs 0.42 um. The top two vias are inset by 0.6 um.
+
+Split NWell in the tier gates
+   The two PMOS of each tier gate had NWells 0.05 um apart, under the
+   0.62 um same-net space. One NWell now covers both.
+
+Band lowered by the extraction
+   The first drawing, with 1 um fingers, put 221 fF of wiring on each tank
+   node, against the 20 fF estimate. In the core's bank bench (pair off,
+   tt_1p20V_25C) the band fell from 3853 to 4644 MHz on the schematic to
+   3333 to 3807 MHz on the first extraction. Part of the loss
+   was the netlist form: Magic writes every finger as a device of its own,
+   and the kit's model gives such a finger about 0.4 fF/um more gate
+   capacitance than the same finger inside a device with ng above one.
+   The bank now has fingers of about 4 um, which brings the wiring down to
+   95 fF a side, the benches simulate the extraction with each device's
+   fingers folded back into one ng device, and the fixed MOS capacitors were
+   cut from 75 to 52 um a side, which re-centres the band.
+
+Transient benches on the flat extraction
+   With some 1800 separate fingers the tuning bench at tt_1p20V_25C had not
+   finished after 11 minutes of CPU. The folded netlist has 45 devices, and
+   the same run takes 7 minutes.
+
+Junction areas of a cell-by-cell extraction
+   Extracted inside the drawing session, cell by cell, Magic reported about
+   97 um2 of diffusion on each tank node at the pair's drains, where about
+   4 um2 is drawn. The core is now extracted from its flattened GDS, which
+   gives the drawn areas.

@@ -21,7 +21,7 @@ class MeasureError(Exception):
 
 # READING
 
-def load(path):
+def load(path, columns=COLUMNS):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.exists(path):
         raise MeasureError("no waveform file %s" % path)
@@ -40,7 +40,7 @@ def load(path):
                 raise MeasureError("line %d is not numeric" % number)
     if len(rows) < 2:
         raise MeasureError("%s holds no waveform" % path)
-    names = ["time"] + list(COLUMNS)
+    names = ["time"] + list(columns)
     if len(header) != len(names):
         raise MeasureError("expected %d columns, found %d" % (len(names), len(header)))
     # ngspice repeats a time point at each breakpoint; the later sample stands
@@ -94,14 +94,15 @@ def peak_between(time, values, start, stop):
 
 
 def envelope_minimum(time, values, start, stop, step=0.1e-9):
-    """Smallest envelope between start and stop; for a zero it marks the conductance crossing."""
+    """Time and level of the smallest envelope between start and stop; for a zero it marks the conductance crossing."""
     lowest = None
     moment = start
     while moment <= stop:
         level = peak_between(time, values, moment - ENVELOPE_WINDOW, moment)
-        lowest = level if lowest is None else min(lowest, level)
+        if lowest is None or level < lowest[1]:
+            lowest = (moment, level)
         moment += step
-    if not lowest:
+    if not lowest or not lowest[1]:
         raise MeasureError("no envelope between %.3g and %.3g s" % (start, stop))
     return lowest
 
@@ -162,7 +163,7 @@ def evaluate(columns, pattern=PATTERN, first_edge=FIRST_EDGE, period=PERIOD):
             "strobe": strobe - edge,
             "detector": value_at(time, columns["vdet"], strobe),
             "envelope": envelope,
-            "growth": math.log(envelope / envelope_minimum(time, columns["vtank"], edge + ENVELOPE_WINDOW, strobe)),
+            "growth": math.log(envelope / envelope_minimum(time, columns["vtank"], edge + ENVELOPE_WINDOW, strobe)[1]),
             "setup": fall - (before[-1] if before else edge),
             "decay": decay_nepers(time, columns["vtank"], fall, period - (fall - edge)),
             "hold": (after[0] if after else fall + period) - fall,

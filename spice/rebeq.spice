@@ -41,7 +41,7 @@ xbias vdd_bias vss en ib_lna ib_s2d ib_quench ib_det bias
 xls rf_in vss coil l={ls}
 xlna vdd_lna vss en rf_in lna_out ib_lna lna
 xld vdd_lna lna_out coil l={ld}
-xs2d vdd_s2d vss lna_out tp tn ib_s2d s2d
+xs2d vdd_s2d vss lna_out tp tn ib_s2d en s2d
 
 * tank, oscillator and bank
 xtankp vdd_tank tp coil l={ltank}

@@ -24,3 +24,6 @@ T {outn} 125 36 0 1 0.2 0.2 {}
 B 5 -152.5 -42.5 -147.5 -37.5 {name=ib dir=in}
 L 4 -150 -40 -130 -40 {}
 T {ib} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=en dir=in}
+L 4 -150 -20 -130 -20 {}
+T {en} -125 -24 0 0 0.2 0.2 {}
