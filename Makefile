@@ -63,12 +63,16 @@ receive: netlists layout
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+
 signoff: netlists layout
-	signoff run signoff/rebeq.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs: unit tests of the measurement scripts, then the whole sign-off
+# of every configuration in signoff/
 check: test netlists layout
-	status=0; signoff run signoff/rebeq.toml || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # REVIEW SWEEPS AND CORNER CROSSINGS

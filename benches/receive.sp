@@ -109,6 +109,8 @@ setplot const
 alterparam en0=0
 alterparam nsig = $&sigma
 reset
+save v(xdut.xsplit.tp) v(xdut.xsplit.tn) v(xdut.xsplit.det_p) v(xdut.xsplit.det_n) v(xdut.xsplit.strobe)
++ v(xdut.xsplit.clkq) v(xdut.xsplit.decision) v(data) v(vddm) i(vmeas)
 tran 10p 1200n 0 10p
 let vtank = v(xdut.xsplit.tp) - v(xdut.xsplit.tn)
 let vdet = v(xdut.xsplit.det_p) - v(xdut.xsplit.det_n)

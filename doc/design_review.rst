@@ -106,14 +106,11 @@ from the review of the new strobe, which changed the architecture.
        to one ramp-derived instant spans 4 to 1, wider than the 2 to 4 Np
        window.
      - high
-     - The strobe is a separate delay, a replica ramp reset by the clock,
-       rather than a level of the tail ramp. The plateau is a fixed mirror
-       ratio of the reference current.
-     - The receive bench prints the zero's growth from the crossing to the
-       strobe at every corner, against the rows strobe_growth_low and
-       strobe_growth_high. Both are missed (0.5 Np at ss_1p08V_m40C,
-       5.6 Np at ff_1p32V_m40C), so this case is still open, although every
-       corner receives 8 of 8 bits.
+     - The strobe is a separate RC delay reset by the clock, rather than a
+       level of the tail ramp. The plateau is a fixed mirror ratio of the
+       reference current.
+     - The growth bench, with the rows strobe_growth_low and
+       strobe_growth_high (see R14). The low side is still open.
    * - R11
      - A pre-bias just below critical leaves millivolts of a one in the
        tank at the next edge, and with 20% spread never quenches.
@@ -148,12 +145,12 @@ from the review of the new strobe, which changed the architecture.
      - high
      - The strobe no longer follows the reference, and the tail was
        doubled to stay saturated at ss_1p08V_105C. The growth bench gives
-       2.06 to 4.93 Np on the drawn core, so the high side is still missed
-       at tt_1p20V_25C and ff_1p32V_m40C (attempts 2 and 3 in the failure
-       log).
+       1.14 to 3.61 Np on the drawn core, so the low side is still missed
+       at both slow corners (attempts 2 and 3 in the failure log). The
+       plateau was set for the high side, which reception needs.
      - The growth bench, a 10 uV carrier kick before the crossing and no
-       noise, at every corner, with the rows strobe_growth_low (met) and
-       strobe_growth_high (pending).
+       noise, at every corner, with the rows strobe_growth_high (met) and
+       strobe_growth_low (pending).
    * - R15
      - The S2D tail reference's cascode leaves saturation at ff, 1.08 V,
        105 C.
@@ -194,7 +191,7 @@ from the review of the new strobe, which changed the architecture.
      - With strobe times that hold over corners, the growth rates still
        span about 5 to 1, so no RC strobe meets the 2 to 4 Np window.
      - high
-     - None yet. The row strobe_growth_high stays pending with three
+     - None yet. The row strobe_growth_low stays pending with three
        recorded attempts.
      - Growth bench.
    * - D3

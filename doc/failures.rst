@@ -235,22 +235,32 @@ Attempt 3
    and a comparator trips when the node passes 0.6 vdd from an rppd
    divider. With the old plateau the slow corners grew only 1.3 Np,
    because the 80 um tail fell into triode at ss_1p08V_105C (Vds 0.25 V
-   against a Vdsat of 0.31 V). The tail and its master were doubled, and
-   the ramp current raised from 2 to 2.1 times the reference. A weak
-   inversion PTAT loop was tried for the plateau on the way, and gave the
-   same spread over corners as the constant-gm reference, so it was not
-   kept. On the drawn core the growth bench gives a strobe of 7.7 ns at
-   tt_1p20V_25C, 9.7 ns at both slow corners, 6.1 ns at ff_1p32V_m40C and
-   6.2 to 6.5 ns at ff, 105 C, inside the 5 to 12 ns that a one's pulse
-   needs. Growth is 4.29 Np at tt_1p20V_25C, 2.06 Np at ss_1p08V_105C,
-   2.49 Np at ss_1p08V_m40C and 4.93 Np at ff_1p32V_m40C, and 3.07 and
-   4.92 Np at ff, 105 C, 1.08 and 1.32 V. The plateau moves the slow and
-   fast corners together, and a 22% cut dropped the slow corners to
-   0.6 Np, so no single ratio holds the 2 to 4 Np window. Its cause is
-   unchanged from attempt 1: the reference follows 1/(mu R^2) with a 1 um
-   device, while the pair's critical current follows its own short-channel
-   mobility and not R. strobe_growth_low is met, strobe_growth_high stays
-   pending with these figures.
+   against a Vdsat of 0.31 V), so the tail and its master were doubled. A
+   weak inversion PTAT loop was tried for the plateau on the way, and gave
+   the same spread over corners as the constant-gm reference, so it was not
+   kept. With the ramp at 2.1 times the reference and an 18 kOhm strobe
+   resistor, growth on the drawn core was 4.29 Np at tt_1p20V_25C,
+   2.06 Np at ss_1p08V_105C, 2.49 Np at ss_1p08V_m40C and 4.93 Np at
+   ff_1p32V_m40C, which fails reception (next entry). The ramp went down to
+   1.9 times the reference and the resistor to 16 kOhm. The growth bench
+   then gives 2.87 Np at tt_1p20V_25C, 1.14 Np at ss_1p08V_105C, 1.38 Np
+   at ss_1p08V_m40C and 3.61 Np at ff_1p32V_m40C, with the strobe at 7.1,
+   9.0, 9.0 and 5.7 ns, and at ff, 105 C, 2.12 Np and 6.0 ns at 1.08 V and
+   3.54 Np and 5.7 ns at 1.32 V. The plateau moves the slow and fast
+   corners together, so no single ratio holds the 2 to 4 Np window, and
+   the upper bound is the one that reception needs. The cause is unchanged
+   from attempt 1: the reference follows 1/(mu R^2) with a 1 um device,
+   while the pair's critical current follows its own short-channel
+   mobility and not R. strobe_growth_high and the strobe rows are met, and
+   strobe_growth_low stays pending with these figures.
+
+Zeros taken for ones at typical
+   With 4.29 Np of growth at tt_1p20V_25C the receive bench read 6 of 8
+   bits. Both failures were zeros, whose noise-started envelope reached
+   193 mV at the strobe and 18.7 mV at the detector, over the comparator's
+   15.8 mV threshold. The plateau and the strobe delay were cut as in
+   attempt 3, which brings the deterministic growth under 4 Np at every
+   corner.
 
 Strobe comparator headroom
    The first strobe comparator had a 2 um PMOS diode that needed about

@@ -7,7 +7,7 @@ E {}
 T {takes ib, 50 uA} 30 -50 0 0 0.2 0.2 {}
 T {1:1 to the PMOS side} 290 -50 0 0 0.2 0.2 {}
 T {PMOS diode} 550 -50 0 0 0.2 0.2 {}
-T {ramp charge and plateau, 2.1 ib} 810 -50 0 0 0.2 0.2 {}
+T {ramp charge and plateau, 1.9 ib} 810 -50 0 0 0.2 0.2 {}
 T {tail master, 3/80 of the tail} 1070 -50 0 0 0.2 0.2 {}
 T {footer replica, tail density} 1330 -50 0 0 0.2 0.2 {}
 T {ramp capacitor, about 0.5 pF} 30 110 0 0 0.2 0.2 {}
@@ -18,7 +18,7 @@ T {reset switch, PMOS half} 1070 110 0 0 0.2 0.2 {}
 T {clock inverter} 1330 110 0 0 0.2 0.2 {}
 T {clock inverter} 30 270 0 0 0.2 0.2 {}
 T {RC on in the high phase, 1% of Rs} 290 270 0 0 0.2 0.2 {}
-T {strobe RC, about 18 kOhm} 550 270 0 0 0.2 0.2 {}
+T {strobe RC, about 16 kOhm} 550 270 0 0 0.2 0.2 {}
 T {strobe RC, about 0.38 pF} 810 270 0 0 0.2 0.2 {}
 T {strobe RC reset} 1070 270 0 0 0.2 0.2 {}
 T {enable inverter} 1330 270 0 0 0.2 0.2 {}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 540 -30 0 0 {name=p9 lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=p10 lab=gp}
 C {lab_pin.sym} 540 30 0 0 {name=p11 lab=gp}
 C {lab_pin.sym} 540 0 0 0 {name=p12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MP1 w=17u l=1u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MP1 w=15u l=1u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=p13 lab=vdd}
 C {lab_pin.sym} 760 0 0 0 {name=p14 lab=gp}
 C {lab_pin.sym} 800 30 0 0 {name=p15 lab=vtail}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 280 290 0 0 {name=p51 lab=vdd}
 C {lab_pin.sym} 240 320 0 0 {name=p52 lab=clkqb}
 C {lab_pin.sym} 280 350 0 0 {name=p53 lab=rtop}
 C {lab_pin.sym} 280 320 0 0 {name=p54 lab=vdd}
-C {sg13g2_pr/rppd.sym} 520 320 0 0 {name=Rs w=0.5u l=34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 320 0 0 {name=Rs w=0.5u l=31u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 290 0 0 {name=p55 lab=rtop}
 C {lab_pin.sym} 520 350 0 0 {name=p56 lab=sr}
 C {sg13g2_pr/cap_cmim.sym} 780 320 0 0 {name=Cs w=16e-6 l=16e-6 model=cap_cmim spiceprefix=X m=1}
