@@ -117,8 +117,9 @@ end
 destroy all
 
 * BISECTION OF THE TRIP POINT
+* Eleven steps resolve the 100 mV bracket to 0.05 mV, far below the offset sigma.
 set k = 0
-while $k < 14
+while $k < 11
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alterparam vdiff = $mid

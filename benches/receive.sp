@@ -111,7 +111,9 @@ alterparam nsig = $&sigma
 reset
 save v(xdut.xsplit.tp) v(xdut.xsplit.tn) v(xdut.xsplit.det_p) v(xdut.xsplit.det_n) v(xdut.xsplit.strobe)
 + v(xdut.xsplit.clkq) v(xdut.xsplit.decision) v(data) v(vddm) i(vmeas)
-tran 10p 1200n 0 10p
+* A 20 ps step limit gave the figures of a 10 ps run within 1% at tt_1p20V_25C
+* for three quarters of its CPU time.
+tran 10p 1200n 0 20p
 let vtank = v(xdut.xsplit.tp) - v(xdut.xsplit.tn)
 let vdet = v(xdut.xsplit.det_p) - v(xdut.xsplit.det_n)
 let psup = v(vddm)*i(vmeas)

@@ -342,3 +342,12 @@ Junction areas of a cell-by-cell extraction
    97 um2 of diffusion on each tank node at the pair's drains, where about
    4 um2 is drawn. The core is now extracted from its flattened GDS, which
    gives the drawn areas.
+
+CPU time over budget
+   The first whole run with the drawn core took 188.5 CPU-minutes against
+   the 180 allowed, 101.5 of them in the four receive runs. The receive
+   transient's step limit went from 10 to 20 ps, which at tt_1p20V_25C
+   gave 8 of 8 bits, a 143.4 mV detector step and 9.679 mW against 144.2 mV
+   and 9.680 mW, in 961 s of CPU instead of 1303 s. The offset bisection
+   stops after 11 steps (0.05 mV) instead of 14.
+

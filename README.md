@@ -11,29 +11,39 @@ The design follows the pulsed super-regenerative receiver of Thoppay,
 Dehollain, Green and Declercq, "A 0.24-nJ/bit Super-Regenerative Pulsed UWB
 Receiver in 0.18-um CMOS" (IEEE Journal of Solid-State Circuits, 2011),
 section II. What sets this version apart is that the decision is not taken
-at the end of the quench window: a strobe from a replica of the quench ramp
-clocks the comparator a few nanoseconds after the tank turns regenerative,
-while a noise-started zero is still small.
+at the end of the quench window: a strobe from an RC delay of the kit's
+poly resistor and MIM capacitor clocks the comparator a few nanoseconds
+after the tank turns regenerative, while a noise-started zero is still
+small.
 
 ## Block diagram
 
 ```
  rf_in -- Ls --+-- LNA --Ld-- S2D ==+== tank: coils + bank + cross-coupled pair ==+== ENVDET == COMPARATOR -- DFF -- data
                                     |                 | vtail                      |              | strobe        | clk fall
-                                    |              QUENCH (pre-bias, ramp) -- strobe +--------------+               |
+                                    |              QUENCH (pre-bias, ramp, RC strobe) -------------+               |
  clk -- gate(en) ---------------------------------------+-----------------------------------------------------------+
  en  -- BIAS (constant gm on rppd, start-up) -- 50 uA to each block            code[5:0] -- decoder -- bank cells
 ```
 
 Each 100 ns bit starts on the rising edge of `clk`. The quench releases the
 tail from a pre-bias of one ninth of its plateau, and the tank conductance
-crosses zero about 2 ns after the edge, as the UWB pulse (centred 3 ns after
-the edge) arrives. A one grows from the injected pulse and a zero from
-noise. The strobe rises 5.6 to 11 ns after the edge, the comparator compares
-the detector output against its replica with a threshold built into its
-input pair, and an SR latch holds the decision until the kit flip-flop
-registers it on the falling edge of `clk`. The low phase of `clk` quenches
-the tank.
+crosses zero 1 to 3.5 ns after the edge, as the UWB pulse (centred 3 ns
+after the edge) arrives. A one grows from the injected pulse and a zero from
+noise. On the same edge an rppd resistor starts to charge a MIM capacitor,
+and when that node passes 0.6 vdd, set by an rppd divider, the strobe rises,
+5.7 to 9.0 ns after the edge over the corners. The comparator compares the
+detector output against its replica with a threshold built into its input
+pair, and an SR latch holds the decision until the kit flip-flop registers
+it on the falling edge of `clk`. The low phase of `clk` quenches the tank.
+
+The oscillator core (cross-coupled pair, tail and footer, bank, fixed
+capacitors) is drawn by `layout/osc_core.tcl` from the kit's Magic device
+generators, symmetric about the differential axis, and the benches simulate
+its extraction. The other blocks are simulated as schematics with estimated
+wire loads.
+
+![Drawn oscillator core](doc/plots/osc_core_layout.png)
 
 ## Pins
 
@@ -41,7 +51,7 @@ the tank.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | rf_in | input | single-ended RF, matched to 50 ohm, DC path to vss through Ls |
-| en | input | high runs the receiver, low powers it down and stops `clk` at its input gate |
+| en | input | high runs the receiver, low powers every block down and stops `clk` at its input gate |
 | clk | input | 10 MHz, high for 25 ns |
 | code0 to code5 | input | bank code, frequency rises with code |
 | data | output | received bit, updated on the falling edge of `clk` |
@@ -49,57 +59,80 @@ the tank.
 
 ## Results
 
-All figures below are from one `make check` run (the whole `signoff run
-signoff/rebeq.toml`, 12.8 minutes on 8 cores) of commit 540e1da in a clean
-clone, on the schematics, with no layout extracted. Rows
-marked *(core extracted)* in the specification are judged on the schematic
-until the oscillator core is drawn.
+The figures below come from one `make check` run of commit 6f4e170 in a
+clean clone with an empty HOME (`bash .ci/run`, 27.3 minutes on 8 cores,
+188.5 CPU-minutes). The oscillator core is simulated as its extraction
+(capacitance only, fingers folded into multi-finger devices), and every
+other block as its schematic with estimated wire loads. The rows marked
+*(core extracted)* in the specification are therefore judged with the drawn
+core in place.
 
 | Row | Limit | tt_1p20V_25C | ss_1p08V_105C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|---|
 | receive, bits of 10110010 | 8 | 8 | 8 | 8 | 8 |
-| average power (mW) | at most 16, typical | 9.65 | | | |
-| detector step, one less zero (mV) | 4 offset sigma | 133.0 | 59.4 | 57.3 | 175.2 |
-| comparator offset sigma, 30 samples (mV) | (stretch) | 2.44 | 2.48 | 2.21 | 2.82 |
-| step over offset sigma | at least 4 | 54.6 | 24.0 | 25.9 | 62.1 |
-| front-end gain, quenched off (dB) | at least 24 | 31.5 | 29.7 | 28.2 | 31.9 |
-| worst S11, 3.75 to 4.25 GHz (dB) | at most -8 | -25.4 | -21.2 | -16.2 | -24.2 |
-| best code's error from 3.993 GHz (MHz) | at most 10 | 3.6 | 5.0 | 4.9 | 0.8 |
-| largest bank step (MHz) | at most 15 | 12.1 | 12.0 | 12.0 | 12.3 |
-| bank range (MHz) | at least 600 | 678 | 663 | 669 | 685 |
-| power-down current, 1.32 V, 105 C, fast (uA) | at most 5 | | | | 4.43 |
-| bias start-up (ns) | at most 200 | 124 | 138 | 147 | 107 |
+| average power (mW) | at most 16, typical | 9.68 | | | |
+| detector step, one less zero (mV) | 4 offset sigma | 144.2 | 72.3 | 68.0 | 184.3 |
+| comparator offset sigma, 30 samples (mV) | (stretch) | 2.24 | 2.34 | 1.75 | 2.32 |
+| step over offset sigma | at least 4 | 64.4 | 30.9 | 38.8 | 79.3 |
+| front-end gain, quenched off (dB) | at least 24 | 31.3 | 29.5 | 27.9 | 31.8 |
+| worst S11, 3.75 to 4.25 GHz (dB) | at most -8 | -25.4 | -21.2 | -16.2 | -24.1 |
+| best code's error from 3.993 GHz (MHz) | at most 10 | 2.0 | 1.8 | 1.8 | 2.5 |
+| largest bank step (MHz) | at most 15 | 12.1 | 12.0 | 12.0 | 12.2 |
+| bank range (MHz) | at least 600 | 677 | 659 | 669 | 684 |
+| power-down current, 1.32 V, 105 C, fast (uA) | at most 5 | | | | 3.70 |
+| bias start-up (ns) | at most 200 | 125 | 139 | 147 | 107 |
 
-The project holds six more rows of its own. The one's envelope decays by
-33 to 39 Np over the low phase (at least 9), and the gain bench's tail
-current stays under 0.13 uA (at most 13). The growth of a zero from the
-conductance crossing to the strobe misses its 2 to 4 Np window (0.5 Np at
-ss_1p08V_m40C, 5.6 Np at ff_1p32V_m40C) and stands in `signoff/pending`.
-The detector keeps at least 103 mV of Vds over Vdsat on every device and the
-comparator's input pair at least 232 mV, both at the slow corners.
+The project holds rows of its own on the decision timing, headroom and
+power-down:
 
-The real-number model, the wake-up sequencer, the drawn core, the
-datasheet and the planted faults are not built yet; `signoff/pending` lists
-them with every unmet row.
+| Row | Limit | tt_1p20V_25C | ss_1p08V_105C | ss_1p08V_m40C | ff_1p32V_m40C |
+|---|---|---|---|---|---|
+| strobe after the clk edge (ns) | 5 to 12 | 7.14 | 9.00 | 8.97 | 5.68 |
+| growth of a kicked zero to the strobe (Np) | 2 to 4 | 2.87 | **1.14** | **1.38** | 3.62 |
+| decay of a one over the low phase (Np) | at least 9 | 38.7 | 40.4 | 37.6 | 37.1 |
+| tail current in the gain bench (uA) | at most 13 | 0.06 | 0.32 | 0.00 | 0.08 |
+| detector headroom, ib 25 to 80 uA (mV) | at least 0 | 157.6 | 43.5 | 26.1 | 176.2 |
+| comparator input pair headroom (mV) | at least 0 | 316.9 | 238.1 | 334.3 | 387.0 |
+| S2D headroom (mV) | at least 0 | 50.7 | 43.0 | 27.4 | 53.5 |
+| strobe with en low (mV) | at most 100 | 0.00 | 0.00 | 0.00 | 0.00 |
+
+At the fast process and 105 C the strobe comes 6.03 ns (1.08 V) and 5.75 ns
+(1.32 V) after the edge, and the S2D keeps 35.4 and 18.1 mV of headroom.
+The drawn core passes the kit's DRC deck with no error and matches its
+schematic in LVS; its own configuration, `signoff/osc_core.toml`, adds a
+bank range row on the core alone (at least 600 MHz). Growth at the slow
+corners misses its lower bound after three recorded attempts
+(`doc/failures.rst`) and stands in `signoff/pending`. A plateau high enough
+to meet it at the slow corners lets zeros grow past 4 Np at typical and
+fast, where the first such run read two zeros as ones.
+
+Corner crossings, the review sweeps and their results, failures too, are in
+`doc/runs/`, each file with the command that made it.
+
+The real-number model, the wake-up sequencer, the interferer bench and the
+datasheet are not built yet. `signoff/pending` lists them with every unmet
+row.
 
 ## Tools
 
-The project needs ngspice 45, xschem, GNU make, Python 3 with pytest, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
-machine, which runs every bench at every corner and judges each figure
-against the locked limits. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+The project needs ngspice 45, xschem, Magic, KLayout, Netgen, GNU make,
+Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command of this machine, which runs every bench at every corner
+and judges each figure against the locked limits. Only a run whose last line
+reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`.
 
 Two commands do all the set-up:
 
 ```
-make receive    # the receive bench at the typical corner
-make check      # unit tests of the measurement scripts, then the whole sign-off (what CI runs)
+make receive    # the receive bench at the typical corner, about 22 minutes
+make check      # unit tests, the drawn core, then the whole sign-off of every configuration (what CI runs)
 ```
 
 `make bench BENCH=gain CORNER=ss_1p08V_105C` runs one bench at one corner
-while designing.
+while designing. `make -j 6 sweeps` runs the review sweeps and the corner
+crossings (about an hour on 6 cores), and `make plots-layout` renders the
+layout picture from the built GDS with KLayout's Python module.
 
 ## Repository
 
@@ -107,8 +140,10 @@ while designing.
 |---|---|
 | `xschem/` | the seven leaf cells as xschem schematics, with symbols written by `make symbols` (xschem's make_symbol) |
 | `spice/rebeq.spice` | the top level: coil models, bank decoder of kit cells, receiver |
+| `layout/` | Magic script of the oscillator core, its extraction script, and the finger-folding step that the benches simulate |
 | `benches/` | ngspice decks, one for each figure group |
 | `meas/` | measurement scripts that turn bench waveforms into figures |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement scripts, with their cases |
-| `doc/` | design review and design failure log |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | short decks, a configuration kept out of CI, and the script behind the sweep targets |
+| `tests/` | unit tests of the scripts, with their cases and the planted faults |
+| `doc/` | design review, design failure log, recorded sweep runs and the layout picture |
