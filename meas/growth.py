@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from receive import ENVELOPE_WINDOW, MeasureError, crossings, envelope_minimum, load, peak_between
+from receive import ENVELOPE_WINDOW, MeasureError, crossings, envelope_minimum, load, logic_half, peak_between
 
 COLUMNS = ("vtank", "strobe", "clk")
 STROBE_WINDOW = 0.5e-9  # envelope read just before the strobe edge
@@ -13,10 +13,7 @@ SETTLE = 1e-9  # the kick is over this long after the clock edge
 
 def evaluate(columns):
     time = columns["time"]
-    logic_high = max(columns["clk"])
-    if logic_high < 0.5:
-        raise MeasureError("the clock never rises")
-    half = 0.5 * logic_high
+    half = logic_half(columns["clk"], "the clock")
     edges = crossings(time, columns["clk"], half, "rise")
     if not edges:
         raise MeasureError("no clock edge")

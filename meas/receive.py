@@ -70,6 +70,14 @@ def crossings(time, values, level, edge):
     return found
 
 
+def logic_half(values, name):
+    """Half of a logic signal's high level, which must have been reached."""
+    high = max(values)
+    if high < 0.5:
+        raise MeasureError("%s never rises" % name)
+    return 0.5 * high
+
+
 def value_at(time, values, when):
     if when < time[0] or when > time[-1]:
         raise MeasureError("%.3g s lies outside the waveform" % when)
@@ -133,10 +141,7 @@ def time_average(time, values, start, stop):
 
 def evaluate(columns, pattern=PATTERN, first_edge=FIRST_EDGE, period=PERIOD):
     time = columns["time"]
-    logic_high = max(columns["clkq"])
-    if logic_high < 0.5:
-        raise MeasureError("the gated clock never rises")
-    half = 0.5 * logic_high
+    half = logic_half(columns["clkq"], "the gated clock")
     strobes = crossings(time, columns["strobe"], half, "rise")
     falls = crossings(time, columns["clkq"], half, "fall")
     changes = crossings(time, columns["decision"], half, "rise") + crossings(time, columns["decision"], half, "fall")
