@@ -389,6 +389,20 @@ def runs_section(results):
     return lines
 
 
+def revision():
+    """The commit whose circuits the report describes, as git gives it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "xschem", "spice", "layout", "benches", "sweeps"],
+                               cwd=ROOT, capture_output=True, text=True)
+    except OSError:
+        return "Commit: unknown, git did not run."
+    if head.returncode != 0:
+        return "Commit: unknown, git found no commit."
+    state = " with uncommitted changes to circuits or decks" if dirty.stdout.strip() else ""
+    return "Written at commit %s%s." % (head.stdout.strip(), state)
+
+
 def report(target, logs=LOGS, work=WORK, folder=RESULTS, drawn=None):
     """Writes the target's results file; true when every run gave its figures and held."""
     results = []
@@ -403,6 +417,7 @@ def report(target, logs=LOGS, work=WORK, folder=RESULTS, drawn=None):
         lines, holds = report_short(target, results, drawn)
     else:
         lines, holds = report_rows(target, results, drawn)
+    lines[3:3] = [revision()]
     lines += runs_section(results)
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, target + ".txt")
