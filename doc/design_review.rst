@@ -29,7 +29,8 @@ from the review of the new strobe, which changed the architecture.
        the constant-gm reference.
      - The receive bench prints the one and zero envelopes and detector
        levels at the strobe at all four corners, with seeded input noise.
-       All-zero and all-one runs at each corner are *to come*.
+       All-zero and all-one runs of the short receive deck at each corner
+       received every bit (doc/runs, sweep-patterns).
    * - R2
      - A ramp starting from vss crosses critical late and drifts with Vth,
        after the pulse at the slow cold corner.
@@ -39,16 +40,19 @@ from the review of the new strobe, which changed the architecture.
        about a quarter of critical, and the ramp crosses critical about
        2 ns after the edge. The ramp current comes from
        the rppd-referenced constant-gm bias.
-     - Pulse-centre sweep from 1 to 8 ns at each corner, *to come* as a
-       make target.
+     - Pulse-centre sweep from 1 to 8 ns at each corner (doc/runs,
+       sweep-pulse). Both bits are right for every centre from 1 to 8 ns
+       at tt and both slow corners, and from 1 to 6 ns at ff_1p32V_m40C,
+       where the strobe comes at 5.8 ns.
    * - R3
      - A uniform binary bank cannot hold the 600 MHz range at the slow
        corners and the 15 MHz step at the fast corner.
      - high
      - Three binary cells and seven graded unary cells behind a decoder of
        kit cells, with a small MIM share of the tank.
-     - Tuning bench at all four corners. Mismatch over the top codes at the
-       fast corner is *to come*.
+     - Tuning bench at all four corners. Five mismatch samples over codes
+       48 to 63 at the fast corner give steps of at most 13.1 MHz (doc/runs,
+       sweep-bank-mismatch).
    * - R4
      - The detector output cannot reach a PMOS comparator pair at 1.08 V and
        -40 C.
@@ -75,17 +79,18 @@ from the review of the new strobe, which changed the architecture.
      - high
      - Absolute frequency comes from a 1 ps run around the best code. Steps
        and range come from the 5 ps sweep.
-     - Tuning bench. A 1 ps against 0.5 ps run at typical, on the bank
-       before its final sizing, agreed within 0.16 MHz; the same at every
-       corner and a timed ``signoff run -j 2`` are *to come*.
+     - Tuning bench. The best code at 1 ps and at 0.5 ps agrees within
+       0.16 MHz at every corner (doc/runs, sweep-tuning-step). A timed
+       ``signoff run -j 2`` has not been made.
    * - R7
      - Supply ripple reaches one S2D gate only, so a ripple edge rings the
        tank differentially and can start a zero early.
      - medium
      - Both S2D gates have the same network, the reference one returned to
        vdd like the LNA drain.
-     - The receive bench carries the ripple at every corner. A ripple-phase
-       sweep in 2 ns steps is *to come* as a make target.
+     - The receive bench carries the ripple at every corner. The
+       ripple-phase sweep in 2 ns steps at tt_1p20V_25C and ss_1p08V_m40C
+       received every bit (doc/runs, sweep-ripple).
    * - R8
      - The flip-flop samples on the clock edge that also resets the latch.
      - medium
@@ -137,8 +142,8 @@ from the review of the new strobe, which changed the architecture.
        reference current.
      - The growth bench prints the strobe delay. The rows strobe_delay
        (four corners) and strobe_delay_fast_hot (ff, 105 C, 1.08 and
-       1.32 V) hold it to 5 to 12 ns. The pulse-centre sweep is a make
-       target, with its results in doc/runs.
+       1.32 V) hold it to 5 to 12 ns. The pulse-centre sweep is in
+       doc/runs, and a run at fs, 1.08 V, 105 C gives 8.6 ns.
    * - R14
      - The growth of a zero to the strobe spans 0.5 to 5.6 Np over the
        corners.
@@ -185,8 +190,8 @@ from the review of the new strobe, which changed the architecture.
        fs, 1.08 V, 105 C, where a review deck put the strobe at 12.75 ns.
      - high
      - The load was widened to 8 um.
-     - The growth bench at the slow corners (9.7 ns). The fs crossing is
-       listed in the crossing runs.
+     - The growth bench at the slow corners (9.0 ns) and a run at fs,
+       1.08 V, 105 C (8.6 ns, doc/runs).
    * - D2
      - With strobe times that hold over corners, the growth rates still
        span about 5 to 1, so no RC strobe meets the 2 to 4 Np window.

@@ -268,7 +268,8 @@ Strobe comparator headroom
    triode at 1.08 V and 105 C. Its output crept up behind the RC node, and
    a review deck at fs, 1.08 V, 105 C found the strobe at 12.75 ns. The
    mirror load was widened to 8 um, which gives 9.6 ns there in the same
-   deck and 9.7 ns at ss_1p08V_105C in the growth bench.
+   deck. With the final 16 kOhm resistor the growth bench gives 9.0 ns at
+   ss_1p08V_105C and 8.6 ns at fs, 1.08 V, 105 C.
 
 Strobe high in power-down
    With en low the comparator has no tail current, so its output floated
