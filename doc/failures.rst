@@ -350,5 +350,6 @@ CPU time over budget
    transient's step limit went from 10 to 20 ps, which at tt_1p20V_25C
    gave 8 of 8 bits, a 143.4 mV detector step and 9.679 mW against 144.2 mV
    and 9.680 mW, in 961 s of CPU instead of 1303 s. The offset bisection
-   stops after 11 steps (0.05 mV) instead of 14.
+   stops after 11 steps (0.05 mV) instead of 14. The next whole run used
+   162.9 CPU-minutes and 22.2 minutes on 8 cores.
 

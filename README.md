@@ -59,9 +59,9 @@ wire loads.
 
 ## Results
 
-The figures below come from one `make check` run of commit 6f4e170 in a
-clean clone with an empty HOME (`bash .ci/run`, 27.3 minutes on 8 cores,
-188.5 CPU-minutes). The oscillator core is simulated as its extraction
+The figures below come from one `make check` run of commit 26d97e5 in a
+clean clone with an empty HOME (`bash .ci/run`, 22.2 minutes on 8 cores,
+162.9 CPU-minutes). The oscillator core is simulated as its extraction
 (capacitance only, fingers folded into multi-finger devices), and every
 other block as its schematic with estimated wire loads. The rows marked
 *(core extracted)* in the specification are therefore judged with the drawn
@@ -71,9 +71,9 @@ core in place.
 |---|---|---|---|---|---|
 | receive, bits of 10110010 | 8 | 8 | 8 | 8 | 8 |
 | average power (mW) | at most 16, typical | 9.68 | | | |
-| detector step, one less zero (mV) | 4 offset sigma | 144.2 | 72.3 | 68.0 | 184.3 |
-| comparator offset sigma, 30 samples (mV) | (stretch) | 2.24 | 2.34 | 1.75 | 2.32 |
-| step over offset sigma | at least 4 | 64.4 | 30.9 | 38.8 | 79.3 |
+| detector step, one less zero (mV) | 4 offset sigma | 143.4 | 67.6 | 63.3 | 177.2 |
+| comparator offset sigma, 30 samples (mV) | (stretch) | 2.23 | 2.34 | 1.75 | 2.33 |
+| step over offset sigma | at least 4 | 64.2 | 28.9 | 36.1 | 76.1 |
 | front-end gain, quenched off (dB) | at least 24 | 31.3 | 29.5 | 27.9 | 31.8 |
 | worst S11, 3.75 to 4.25 GHz (dB) | at most -8 | -25.4 | -21.2 | -16.2 | -24.1 |
 | best code's error from 3.993 GHz (MHz) | at most 10 | 2.0 | 1.8 | 1.8 | 2.5 |
@@ -88,8 +88,8 @@ power-down:
 | Row | Limit | tt_1p20V_25C | ss_1p08V_105C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|---|
 | strobe after the clk edge (ns) | 5 to 12 | 7.14 | 9.00 | 8.97 | 5.68 |
-| growth of a kicked zero to the strobe (Np) | 2 to 4 | 2.87 | **1.14** | **1.38** | 3.62 |
-| decay of a one over the low phase (Np) | at least 9 | 38.7 | 40.4 | 37.6 | 37.1 |
+| growth of a kicked zero to the strobe (Np) | 2 to 4 | 2.87 | **1.14** | **1.38** | 3.61 |
+| decay of a one over the low phase (Np) | at least 9 | 40.0 | 40.8 | 37.3 | 37.0 |
 | tail current in the gain bench (uA) | at most 13 | 0.06 | 0.32 | 0.00 | 0.08 |
 | detector headroom, ib 25 to 80 uA (mV) | at least 0 | 157.6 | 43.5 | 26.1 | 176.2 |
 | comparator input pair headroom (mV) | at least 0 | 316.9 | 238.1 | 334.3 | 387.0 |
@@ -106,8 +106,19 @@ corners misses its lower bound after three recorded attempts
 to meet it at the slow corners lets zeros grow past 4 Np at typical and
 fast, where the first such run read two zeros as ones.
 
-Corner crossings, the review sweeps and their results, failures too, are in
-`doc/runs/`, each file with the command that made it.
+The review sweeps and the corner crossings ran once on the circuits of
+this release, with the short receive deck (two bits from an enabled
+operating point) where a receiver is needed. Their results, failures too,
+are in `doc/runs/`, each file with the command that made it.
+
+| Sweep | Result |
+|---|---|
+| pulse centre 1 to 8 ns after the edge | both bits right from 1 to 8 ns at tt and both slow corners, and from 1 to 6 ns at ff_1p32V_m40C, whose strobe comes at 5.8 ns |
+| ripple phase in 2 ns steps, tt and ss_1p08V_m40C | every bit right |
+| all-zero and all-one patterns, four corners | every bit right |
+| bank steps over codes 48 to 63, 5 mismatch samples, ff_1p32V_m40C | at most 13.1 MHz |
+| best code at 1 ps against 0.5 ps, four corners | within 0.16 MHz |
+| corner crossings (ss 1.32 V -40 C, ff 1.08 and 1.32 V 105 C, passives at the opposite extreme) | every row met except growth, 0.90 Np at ss 1.08 V 105 C with fast passives |
 
 The real-number model, the wake-up sequencer, the interferer bench and the
 datasheet are not built yet. `signoff/pending` lists them with every unmet
@@ -125,7 +136,7 @@ failed stands in `signoff/pending`.
 Two commands do all the set-up:
 
 ```
-make receive    # the receive bench at the typical corner, about 22 minutes
+make receive    # the receive bench at the typical corner, about 16 minutes
 make check      # unit tests, the drawn core, then the whole sign-off of every configuration (what CI runs)
 ```
 
