@@ -63,17 +63,16 @@ receive: netlists layout
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_ALL := status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done
 
 signoff: netlists layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(SIGNOFF_ALL); exit $$status
 
 # what CI runs: unit tests of the measurement scripts, then the whole sign-off
 # of every configuration in signoff/
 check: test netlists layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+	$(SIGNOFF_ALL); echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # REVIEW SWEEPS AND CORNER CROSSINGS
 # Each point is one signoff sim run in a folder of its own, so make -j 2 runs
