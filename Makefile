@@ -9,10 +9,11 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= tt_1p20V_25C
 
 .PHONY: all netlists symbols layout plots-layout receive bench check test signoff clean
+.PHONY: sequencer-netlist sequencer-bench sequencer-flow plots
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) sequencer-netlist
 
 # top_is_subckt keeps the .subckt line live; undo_type memory lets parallel runs start together
 build/xschem/%.spice: xschem/%.sch | build/xschem
@@ -21,6 +22,17 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p $@ $(HOME)/.xschem
+
+# WAKE-UP SEQUENCER
+# The netlist of kit cells is synthesised from the RTL on every call.
+sequencer-netlist:
+	flow/netlist.sh build/sequencer
+
+sequencer-bench:
+	tb/run.sh all build/sequencer/tb
+
+sequencer-flow:
+	flow/run.sh
 
 # drawn oscillator core, from the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -41,6 +53,10 @@ build/layout/osc_core.merged.spice: build/layout/osc_core.gds layout/extract.tcl
 	$(PYTHON) layout/merge_fingers.py build/layout/osc_core.flat.spice $@
 
 plots-layout: doc/plots/osc_core_layout.png
+
+# datasheet curves from the last make check, with Debian's matplotlib
+plots:
+	/usr/bin/python3 doc/plots/datasheet.py build/signoff/rebeq/spec doc/plots
 
 doc/plots/osc_core_layout.png: build/layout/osc_core.gds doc/plots/layout.py
 	$(PYTHON_EXE) doc/plots/layout.py $< $@

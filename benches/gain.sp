@@ -16,7 +16,7 @@ vsrc src 0 dc 0 ac 0
 rsrc src rf_in 50
 xls rf_in 0 coil l=10n
 vlna vdd vddlna 0
-xld vddlna lnaout coil l=4n
+xld vddlna lnaout coil l=2n
 xlna vddlna 0 en rf_in lnaout iblna lna
 iload 0 lnaout dc 0 ac 0
 
@@ -200,6 +200,13 @@ let gain = db(abs(v(tp) - v(tn))/0.5)
 if failed = 0
   echo "gain_db = $&gain"
 end
+
+* CURVE FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+ac lin 201 2e9 6e9
+let gain_db = db(abs(v(tp) - v(tn))/0.5)
+wrdata gain_ac.dat gain_db
 .endc
 
 .end

@@ -28,7 +28,7 @@ bkick emf 0 v={apk*sin(6.2831853*f0*time)*exp(-(time-tedge-tkick)**2/(2*tsig**2)
 vac emf2 emf dc 0 ac 1
 rsrc emf2 rf_in 50
 
-xdut vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data ready rebeq
+xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data rebeq_chain
 
 .control
 set wr_singlescale
@@ -44,7 +44,7 @@ while hi - lo > 1
   alterparam code = $&mid
   reset
   ac lin 161 3.2G 4.8G
-  let tank_ac = mag(v(xdut.xsplit.tp) - v(xdut.xsplit.tn))
+  let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
   meas ac fres max_at tank_ac
   if fres <= 3.993e9
     let lo = mid
@@ -63,7 +63,7 @@ echo "bank_code = $&lo"
 alterparam code = $&lo
 reset
 tran 5p 17n 0 5p
-let vtank = v(xdut.xsplit.tp) - v(xdut.xsplit.tn)
-wrdata growth.dat vtank v(xdut.xsplit.strobe) v(clk)
+let vtank = v(xdut.tp) - v(xdut.tn)
+wrdata growth.dat vtank v(xdut.strobe) v(clk)
 .endc
 .end

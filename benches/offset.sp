@@ -1,7 +1,7 @@
 Comparator trip point and offset, driven from the envelope detector
 
 * typical trip point with no mismatch, inp less inn at the comparator pins
-.param thr_nominal_mv=15.84
+.param thr_nominal_mv=32.80
 .param vdiff=0
 
 * carries the threshold into the control block
@@ -35,15 +35,14 @@ xff q qn 0 out vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 set lo = -0.03
-set hi = 0.07
+set hi = 0.06
 set failed = 0
 set tstep = 20p
 
 * LOW BRACKET, HEADROOM AND DETECTOR OFFSET
 * Headroom of the input pair is taken when the winning drain reaches vdd/2,
 * where regeneration takes over; the tail switch and latch are left out.
-alterparam vdiff = $lo
-reset
+alter vdiff dc = $lo
 save v(thr) v(xcmp.op) v(xcmp.on) v(outp) v(outn) v(out) v(vdd) v(xcmp.xp) v(xcmp.tail)
 save @n.xdet.xm8.nsg13_lv_nmos[ids]
 save @n.xcmp.xm4.nsg13_lv_pmos[vds] @n.xcmp.xm4.nsg13_lv_pmos[vdss] @n.xcmp.xm4.nsg13_lv_pmos[vgt]
@@ -100,8 +99,7 @@ end
 destroy all
 
 * HIGH BRACKET
-alterparam vdiff = $hi
-reset
+alter vdiff dc = $hi
 save v(out) v(vdd) v(xcmp.op) v(xcmp.on)
 tran $tstep 3n
 let vo = -1
@@ -117,13 +115,12 @@ end
 destroy all
 
 * BISECTION OF THE TRIP POINT
-* Eleven steps resolve the 100 mV bracket to 0.05 mV, far below the offset sigma.
+* Ten steps resolve the 90 mV bracket to 0.09 mV, far below the offset sigma.
 set k = 0
-while $k < 11
+while $k < 10
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
-  alterparam vdiff = $mid
-  reset
+  alter vdiff dc = $mid
   save v(out) v(vdd) v(xcmp.op) v(xcmp.on)
   tran $tstep 3n
   let vo = -1

@@ -52,7 +52,7 @@ foreach code 0 63
   foreach run 1 0
     alterparam clkon = $run
     reset
-    tran 1n 1500n 0 1n
+    tran 1n 900n 0 1n
 
 * BRANCH CURRENTS
     let i_bias = -1
@@ -66,17 +66,17 @@ foreach code 0 63
     let i_logic = -1
     let level = -1
     let strobe_high = -1
-    meas tran i_bias avg i(vbias) from=500n to=1500n
-    meas tran i_lna avg i(vlna) from=500n to=1500n
-    meas tran i_s2d avg i(vs2d) from=500n to=1500n
-    meas tran i_tank avg i(vtank) from=500n to=1500n
-    meas tran i_osc avg i(vosc) from=500n to=1500n
-    meas tran i_quench avg i(vquench) from=500n to=1500n
-    meas tran i_det avg i(vdet) from=500n to=1500n
-    meas tran i_comp avg i(vcomp) from=500n to=1500n
-    meas tran i_logic avg i(vlogic) from=500n to=1500n
-    meas tran level find v(c5) at=1000n
-    meas tran strobe_high max v(xdut.strobe) from=500n to=1500n
+    meas tran i_bias avg i(vbias) from=400n to=900n
+    meas tran i_lna avg i(vlna) from=400n to=900n
+    meas tran i_s2d avg i(vs2d) from=400n to=900n
+    meas tran i_tank avg i(vtank) from=400n to=900n
+    meas tran i_osc avg i(vosc) from=400n to=900n
+    meas tran i_quench avg i(vquench) from=400n to=900n
+    meas tran i_det avg i(vdet) from=400n to=900n
+    meas tran i_comp avg i(vcomp) from=400n to=900n
+    meas tran i_logic avg i(vlogic) from=400n to=900n
+    meas tran level find v(c5) at=600n
+    meas tran strobe_high max v(xdut.xchain.strobe) from=400n to=900n
 
 * A measure that found nothing keeps the -1 set above.
     let missed = 0

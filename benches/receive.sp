@@ -62,7 +62,7 @@ while hi - lo > 1
   alterparam code = $&mid
   reset
   ac lin 321 3.2G 4.8G
-  let tank_ac = mag(v(xdut.xsplit.tp) - v(xdut.xsplit.tn))
+  let tank_ac = mag(v(xdut.xsplit.xchain.tp) - v(xdut.xsplit.xchain.tn))
   meas ac fres max_at tank_ac
   if fres <= 3.993e9
     let lo = mid
@@ -77,13 +77,13 @@ end
 alterparam code = $&lo
 reset
 ac lin 321 3.2G 4.8G
-let tank_ac = mag(v(xdut.xsplit.tp) - v(xdut.xsplit.tn))
+let tank_ac = mag(v(xdut.xsplit.xchain.tp) - v(xdut.xsplit.xchain.tn))
 meas ac flo max_at tank_ac
 let flo_keep = flo
 alterparam code = $&hi
 reset
 ac lin 321 3.2G 4.8G
-let tank_ac = mag(v(xdut.xsplit.tp) - v(xdut.xsplit.tn))
+let tank_ac = mag(v(xdut.xsplit.xchain.tp) - v(xdut.xsplit.xchain.tn))
 meas ac fhi max_at tank_ac
 let fhi_keep = fhi
 let best = lo
@@ -99,24 +99,34 @@ echo "resonance_mhz = $&fres_mhz"
 * INPUT-REFERRED NOISE
 alterparam code = $&best
 reset
-noise v(xdut.xsplit.tp, xdut.xsplit.tn) vac lin 41 3.5G 4.5G
-let sigma = inoise_total/sqrt(1e9)*sqrt(1/(2*50p))
-let en_nv = inoise_total/sqrt(1e9)*1e9
+* The density is the rms of the spectrum over the band. ngspice's own
+* integrated total read it 1.8 times low at tt_1p20V_25C, where the tank's
+* gain peaks inside the band, and nan at the slow cold corner.
+noise v(xdut.xsplit.xchain.tp, xdut.xsplit.xchain.tn) vac lin 41 3.5G 4.5G
+setplot previous
+let density = sqrt(mean(inoise_spectrum^2))
+let sigma = density*sqrt(1/(2*50p))
+let en_nv = density*1e9
 echo "input_noise_nv = $&en_nv"
 setplot const
+if sigma > 0
+else
+  echo "error: no input noise from .noise"
+  quit 1
+end
 
 * TRANSIENT
 alterparam en0=0
 alterparam nsig = $&sigma
 reset
-save v(xdut.xsplit.tp) v(xdut.xsplit.tn) v(xdut.xsplit.det_p) v(xdut.xsplit.det_n) v(xdut.xsplit.strobe)
-+ v(xdut.xsplit.clkq) v(xdut.xsplit.decision) v(data) v(vddm) i(vmeas)
+save v(xdut.xsplit.xchain.tp) v(xdut.xsplit.xchain.tn) v(xdut.xsplit.xchain.det_p) v(xdut.xsplit.xchain.det_n) v(xdut.xsplit.xchain.strobe)
++ v(xdut.xsplit.xchain.clkq) v(xdut.xsplit.xchain.decision) v(data) v(vddm) i(vmeas)
 * A 20 ps step limit gave the figures of a 10 ps run within 1% at tt_1p20V_25C
 * for three quarters of its CPU time.
 tran 10p 1200n 0 20p
-let vtank = v(xdut.xsplit.tp) - v(xdut.xsplit.tn)
-let vdet = v(xdut.xsplit.det_p) - v(xdut.xsplit.det_n)
+let vtank = v(xdut.xsplit.xchain.tp) - v(xdut.xsplit.xchain.tn)
+let vdet = v(xdut.xsplit.xchain.det_p) - v(xdut.xsplit.xchain.det_n)
 let psup = v(vddm)*i(vmeas)
-wrdata receive.dat vtank vdet v(xdut.xsplit.strobe) v(xdut.xsplit.clkq) v(xdut.xsplit.decision) v(data) psup
+wrdata receive.dat vtank vdet v(xdut.xsplit.xchain.strobe) v(xdut.xsplit.xchain.clkq) v(xdut.xsplit.xchain.decision) v(data) psup
 .endc
 .end

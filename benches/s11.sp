@@ -14,7 +14,7 @@ xbias vdd 0 en iblna ibs2d ibquench ibdet bias
 vsrc src 0 dc 0 ac 1
 rsrc src rf_in 50
 xls rf_in 0 coil l=10n
-xld vdd lnaout coil l=4n
+xld vdd lnaout coil l=2n
 xlna vdd 0 en rf_in lnaout iblna lna
 
 * LOAD CHAIN
@@ -35,12 +35,17 @@ rc4 0 c4 1k
 rc5 one c5 1k
 
 .control
-ac lin 101 3.75e9 4.25e9
+* 2 to 6 GHz in 10 MHz steps, judged from 3.75 to 4.25 GHz (points 175 to 225)
+set wr_singlescale
+set wr_vecnames
+ac lin 401 2e9 6e9
 let s11 = 2*v(rf_in) - 1
 let s11_db = db(s11)
-let worst = vecmax(s11_db)
-let at_3750 = s11_db[0]
-let at_4250 = s11_db[100]
+let band = s11_db[175,225]
+let worst = vecmax(band)
+let at_3750 = s11_db[175]
+let at_4250 = s11_db[225]
+wrdata s11_ac.dat s11_db
 echo "s11_3750_db = $&at_3750"
 echo "s11_4250_db = $&at_4250"
 echo "s11_max_db = $&worst"

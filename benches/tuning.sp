@@ -13,7 +13,7 @@ xbias vdd 0 vdd ib_lna ib_s2d ib_quench ib_det bias
 xls rf_in 0 coil l=10n
 rsrc rf_in 0 50
 xlna vdd 0 vdd rf_in lna_out ib_lna lna
-xld vdd lna_out coil l=4n
+xld vdd lna_out coil l=2n
 xs2d vdd 0 lna_out tp tn ib_s2d vdd s2d
 xdet vdd 0 tp tn det_p det_n ib_det envdet
 xquench vdd 0 vdd vdd ib_quench vtail strobe quench
@@ -65,12 +65,13 @@ ikick tp 0 pulse(0 5m 0.2n 20p 20p 100p 1)
 set target = 3993e6
 set failed = 0
 
-* SWEEP OF ALL CODES AT 5 PS
+* SWEEP OF ALL CODES AT 10 PS
 * Each window ends with 2 ns in which six periods are timed. A trig/targ measure
 * keeps the precision that two absolute crossing times lose late in the run.
 save v(tp) v(tn)
 let stop = tstart + 8*(long + middle + 6*short)
-tran 5p $&stop 0 5p
+let hsweep = 10p
+tran $&hsweep $&stop 0 $&hsweep
 let vd = v(tp) - v(tn)
 let freq = 0*vector(64)
 let wstart = tstart
@@ -99,6 +100,10 @@ while m < 64
   let wstart = wend
   let m = m + 1
 end
+* Fixed trapezoidal steps of h read an LC tank at tan(pi f h)/(pi h) as f, about
+* 21 MHz low at 10 ps. Each sweep frequency is mapped back before the best code
+* is chosen, and sweep_offset_mhz below is what the fine run still finds.
+let freq = tan(pi*freq*hsweep)/(pi*hsweep)
 echo "sweep $&freq"
 let step = freq[1,63] - freq[0,62]
 let max_step_mhz = vecmax(step)/1e6

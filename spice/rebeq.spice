@@ -23,18 +23,18 @@ xt6 t6 c5 c4 vdd vss sg13g2_and2_1
 xt7 t7 c5 c4 c3 vdd vss sg13g2_and3_1
 .ends bank_decoder
 
-* RECEIVER
-* Each block's supply is a pin of rebeq_split so that benches can measure
-* the branches apart; rebeq ties them all to vdd.
-.subckt rebeq_split vdd_bias vdd_lna vdd_s2d vdd_tank vdd_osc vdd_quench vdd_det vdd_comp vdd_logic
-+ vss rf_in en clk code0 code1 code2 code3 code4 code5 data ready
-+ ls=10n ld=4n ltank=1n
+* RECEIVER CHAIN
+* Every analog block with the bank decoder and the data register, run by
+* the block enable en and the gated quench clock clk. Short benches drive
+* it directly from an enabled operating point.
+.subckt rebeq_chain vdd_bias vdd_lna vdd_s2d vdd_tank vdd_osc vdd_quench vdd_det vdd_comp vdd_logic
++ vss rf_in en clk code0 code1 code2 code3 code4 code5 data
++ ls=10n ld=2n ltank=1n
 
-* clock gate and data register
-xclkn clkn clk en vdd_logic vss sg13g2_nand2_1
-xclkq clkq clkn vdd_logic vss sg13g2_inv_2
+* quench clock and data register
+xclkq clkq clk vdd_logic vss sg13g2_buf_2
+xclkn clkn clk vdd_logic vss sg13g2_inv_1
 xreg data data_n clkn decision en vdd_logic vss sg13g2_dfrbp_1
-xready ready en vdd_logic vss sg13g2_buf_1
 
 * bias and front end
 xbias vdd_bias vss en ib_lna ib_s2d ib_quench ib_det bias
@@ -53,10 +53,22 @@ xquench vdd_quench vss en clkq ib_quench vtail strobe quench
 * detection
 xdet vdd_det vss tp tn det_p det_n ib_det envdet
 xcomp vdd_comp vss det_p det_n strobe decision comparator
+.ends rebeq_chain
+
+* RECEIVER
+* Each block's supply is a pin of rebeq_split so that benches can measure
+* the branches apart; rebeq ties them all to vdd.
+.subckt rebeq_split vdd_bias vdd_lna vdd_s2d vdd_tank vdd_osc vdd_quench vdd_det vdd_comp vdd_logic
++ vss rf_in en clk code0 code1 code2 code3 code4 code5 data ready
++ ls=10n ld=2n ltank=1n
+xseq clk en bias_en clk_q ready vdd_logic vss rebeq_sequencer
+xchain vdd_bias vdd_lna vdd_s2d vdd_tank vdd_osc vdd_quench vdd_det vdd_comp vdd_logic
++ vss rf_in bias_en clk_q code0 code1 code2 code3 code4 code5 data
++ rebeq_chain ls={ls} ld={ld} ltank={ltank}
 .ends rebeq_split
 
 .subckt rebeq vdd vss rf_in en clk code0 code1 code2 code3 code4 code5 data ready
-+ ls=10n ld=4n ltank=1n
++ ls=10n ld=2n ltank=1n
 xsplit vdd vdd vdd vdd vdd vdd vdd vdd vdd vss rf_in en clk code0 code1 code2 code3 code4 code5 data ready
 + rebeq_split ls={ls} ld={ld} ltank={ltank}
 .ends rebeq

@@ -38,8 +38,8 @@ rcode5 code5 c5 1k
 
 * RECEIVER
 * The kick reaches the tank node inside the receiver by its flattened name.
-xdut vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data ready rebeq
-ikick xdut.xsplit.tp 0 pulse(0 5m 0.2n 20p 20p 100p 1)
+xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data rebeq_chain
+ikick xdut.tp 0 pulse(0 5m 0.2n 20p 20p 100p 1)
 
 .option noinit
 
@@ -49,10 +49,10 @@ set failed = 0
 * SWEEP AT 5 PS
 * Steps come from the 5 ps run, whose frequency error is common to
 * neighbouring codes. Six periods are timed at the end of each window.
-save v(xdut.xsplit.tp) v(xdut.xsplit.tn)
+save v(xdut.tp) v(xdut.tn)
 let stop = tstart + 2*(long + middle + 6*short)
 tran 5p $&stop 0 5p
-let vd = v(xdut.xsplit.tp) - v(xdut.xsplit.tn)
+let vd = v(xdut.tp) - v(xdut.tn)
 let freq = 0*vector(16)
 let wstart = tstart
 let m = 0

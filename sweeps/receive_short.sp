@@ -50,7 +50,7 @@ vac emf3 emf2 dc 0 ac 1
 rsrc emf3 rf_in 50
 
 * RECEIVER
-xdut vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data ready rebeq
+xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data rebeq_chain
 
 .control
 option reltol=1e-4
@@ -71,7 +71,7 @@ while hi - lo > 1
   alterparam code = $&mid
   reset
   ac lin 321 3.2G 4.8G
-  let tank_ac = mag(v(xdut.xsplit.tp) - v(xdut.xsplit.tn))
+  let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
   meas ac fres max_at tank_ac
   if fres <= 3.993e9
     let lo = mid
@@ -86,13 +86,13 @@ end
 alterparam code = $&lo
 reset
 ac lin 321 3.2G 4.8G
-let tank_ac = mag(v(xdut.xsplit.tp) - v(xdut.xsplit.tn))
+let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
 meas ac flo max_at tank_ac
 let flo_keep = flo
 alterparam code = $&hi
 reset
 ac lin 321 3.2G 4.8G
-let tank_ac = mag(v(xdut.xsplit.tp) - v(xdut.xsplit.tn))
+let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
 meas ac fhi max_at tank_ac
 let fhi_keep = fhi
 let best = lo
@@ -108,19 +108,29 @@ echo "resonance_mhz = $&fres_mhz"
 * INPUT-REFERRED NOISE
 alterparam code = $&best
 reset
-noise v(xdut.xsplit.tp, xdut.xsplit.tn) vac lin 41 3.5G 4.5G
-let sigma = inoise_total/sqrt(1e9)*sqrt(1/(2*50p))
-let en_nv = inoise_total/sqrt(1e9)*1e9
+* The density is the rms of the spectrum over the band. ngspice's own
+* integrated total read it 1.8 times low at tt_1p20V_25C, where the tank's
+* gain peaks inside the band, and nan at the slow cold corner.
+noise v(xdut.tp, xdut.tn) vac lin 41 3.5G 4.5G
+setplot previous
+let density = sqrt(mean(inoise_spectrum^2))
+let sigma = density*sqrt(1/(2*50p))
+let en_nv = density*1e9
 echo "input_noise_nv = $&en_nv"
 setplot const
+if sigma > 0
+else
+  echo "error: no input noise from .noise"
+  quit 1
+end
 
 * TRANSIENT
 alterparam nsig = $&sigma
 reset
-save v(xdut.xsplit.det_p) v(xdut.xsplit.det_n) v(xdut.xsplit.strobe) v(xdut.xsplit.decision) v(data) v(vddm)
+save v(xdut.det_p) v(xdut.det_n) v(xdut.strobe) v(xdut.decision) v(data) v(vddm)
 let stop = tedge + period + 28n
 tran 10p $&stop 0 10p
-let vdet = v(xdut.xsplit.det_p) - v(xdut.xsplit.det_n)
+let vdet = v(xdut.det_p) - v(xdut.det_n)
 let half = 0.5*v(vddm)[0]
 
 * BITS
@@ -138,13 +148,13 @@ while k < 2
   let dstrobe = -99
   let latch = -99
   let dataout = -99
-  meas tran tstrobe when v(xdut.xsplit.strobe)=half rise=1 from=$&edge to=$&late
+  meas tran tstrobe when v(xdut.strobe)=half rise=1 from=$&edge to=$&late
   if tstrobe > edge
     meas tran dstrobe find vdet at=$&tstrobe
   end
   let tlatch = edge + 24n
   let tdata = edge + 27n
-  meas tran latch find v(xdut.xsplit.decision) at=$&tlatch
+  meas tran latch find v(xdut.decision) at=$&tlatch
   meas tran dataout find v(data) at=$&tdata
   if tstrobe < edge | latch = -99 | dataout = -99
     echo "ERROR: no strobe or no output read for bit $&k"

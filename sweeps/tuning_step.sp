@@ -34,9 +34,9 @@ rcode5 code5 c5 1k
 * RECEIVER
 * The kick and the AC drive reach the tank inside the receiver by its
 * flattened node names.
-xdut vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data ready rebeq
-ikick xdut.xsplit.tp 0 pulse(0 5m 0.2n 20p 20p 100p 1)
-iac xdut.xsplit.tn xdut.xsplit.tp dc 0 ac 1
+xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data rebeq_chain
+ikick xdut.tp 0 pulse(0 5m 0.2n 20p 20p 100p 1)
+iac xdut.tn xdut.tp dc 0 ac 1
 
 .control
 set target = 3993e6
@@ -55,7 +55,7 @@ while hi - lo > 1
   alterparam top = $&mid
   reset
   ac lin 321 3.2G 4.8G
-  let tank_ac = mag(v(xdut.xsplit.tp) - v(xdut.xsplit.tn))
+  let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
   meas ac fres max_at tank_ac
   if fres <= $target
     let lo = mid
@@ -70,13 +70,13 @@ end
 alterparam top = $&lo
 reset
 ac lin 321 3.2G 4.8G
-let tank_ac = mag(v(xdut.xsplit.tp) - v(xdut.xsplit.tn))
+let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
 meas ac flo max_at tank_ac
 let flo_keep = flo
 alterparam top = $&hi
 reset
 ac lin 321 3.2G 4.8G
-let tank_ac = mag(v(xdut.xsplit.tp) - v(xdut.xsplit.tn))
+let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
 meas ac fhi max_at tank_ac
 let fhi_keep = fhi
 let best = lo
@@ -103,10 +103,10 @@ alterparam top = $&top
 let run = 0
 foreach tstep 1p 0.5p
   reset
-  save v(xdut.xsplit.tp) v(xdut.xsplit.tn)
+  save v(xdut.tp) v(xdut.tn)
   let stop = tstart + 3*window
   tran $tstep $&stop 0 $tstep
-  let vd = v(xdut.xsplit.tp) - v(xdut.xsplit.tn)
+  let vd = v(xdut.tp) - v(xdut.tn)
   let j = 0
   while j < 3
     let from = tstart + (j + 1)*window - 2e-9

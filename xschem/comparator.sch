@@ -12,7 +12,7 @@ T {same ratio as M1, M2} 960 -910 0 0 0.2 0.2 {}
 T {drives the tail gate} 1260 -910 0 0 0.2 0.2 {}
 T {same as M2} 1560 -910 0 0 0.2 0.2 {}
 T {input pair, Vt sigma 1.1 mV each} 60 -10 0 0 0.2 0.2 {}
-T {threshold: 11 % more width on inp} 360 -10 0 0 0.2 0.2 {}
+T {threshold: 18 % more width on inp} 360 -10 0 0 0.2 0.2 {}
 T {same as M4} 660 -10 0 0 0.2 0.2 {}
 T {off, balances drain load of M5} 960 -10 0 0 0.2 0.2 {}
 T {balances tail kick of M5 into inp} 1260 -10 0 0 0.2 0.2 {}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l28 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 2 0 {name=l29 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l30 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 0 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.5u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M5 l=0.5u w=1.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l32 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 0 2 0 {name=l33 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 320 30 0 0 {name=l34 sig_type=std_logic lab=xp}
@@ -95,12 +95,12 @@ C {lab_pin.sym} 620 -30 0 0 {name=l36 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 0 2 0 {name=l37 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 30 0 0 {name=l38 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 620 0 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M7 l=0.5u w=0.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M7 l=0.5u w=1.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l40 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 880 0 2 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 30 0 0 {name=l42 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 920 0 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M26 l=0.5u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M26 l=0.5u w=0.94u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l44 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1180 0 2 0 {name=l45 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1220 30 0 0 {name=l46 sig_type=std_logic lab=tail}

@@ -6,10 +6,10 @@ S {}
 E {}
 T {detector pair, weak inversion at 12.5 uA} 60 -10 0 0 0.2 0.2 {}
 T {L 0.25 um: Vt sigma 1.9 mV, 21 fF at the tank} 360 -10 0 0 0.2 0.2 {}
-T {replica pair, no signal} 660 -10 0 0 0.2 0.2 {}
-T {same as M1, M2} 960 -10 0 0 0.2 0.2 {}
+T {replica, half of M1, gate on the tank common mode} 660 -10 0 0 0.2 0.2 {}
+T {same as M3} 960 -10 0 0 0.2 0.2 {}
 T {tail 28 uA, Vdsat 0.14 V, L 1 um to match} 60 290 0 0 0.2 0.2 {}
-T {replica tail, same as M5} 360 290 0 0 0.2 0.2 {}
+T {replica tail, half of M5} 360 290 0 0 0.2 0.2 {}
 T {gate bias current, same as M5} 660 290 0 0 0.2 0.2 {}
 T {ib diode, 50 uA, twice M5} 960 290 0 0 0.2 0.2 {}
 T {gates 0.35 V below vdd: comparator input range} 1260 290 0 0 0.2 0.2 {}
@@ -25,6 +25,13 @@ T {route to comparator} 1560 -310 0 0 0.2 0.2 {}
 T {tap on tank} 1860 -310 0 0 0.2 0.2 {}
 T {tap on tank} 2160 -310 0 0 0.2 0.2 {}
 T {ENVELOPE DETECTOR} -600 -500 0 0 0.3 0.3 {}
+T {The tank's common mode resonates near 5.4 GHz, and the follower pair
+detects it as it detects the difference. The replica gates take the same
+common mode through C10 and C11, so outn rises with it and only the
+difference is left.} -600 -860 0 0 0.2 0.2 {}
+T {48 fF, half of C2 onto half the gate} 60 -610 0 0 0.2 0.2 {}
+T {same as C10} 360 -610 0 0 0.2 0.2 {}
+T {same as R2} 660 -610 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -600 -370 0 0 {name=p1 lab=vss}
 C {ipin.sym} -600 -340 0 0 {name=p2 lab=tp}
@@ -42,14 +49,14 @@ C {lab_pin.sym} 320 -30 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 0 2 0 {name=l5 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 320 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.25u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 0 2 0 {name=l9 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 580 0 2 0 {name=l9 sig_type=std_logic lab=gc}
 C {lab_pin.sym} 620 30 0 0 {name=l10 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 620 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.25u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4 l=0.25u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 0 2 0 {name=l13 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 880 0 2 0 {name=l13 sig_type=std_logic lab=gc}
 C {lab_pin.sym} 920 30 0 0 {name=l14 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 0 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -57,7 +64,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l16 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 300 2 0 {name=l17 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 330 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M6 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M6 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l20 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 280 300 2 0 {name=l21 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 320 330 0 0 {name=l22 sig_type=std_logic lab=vss}
@@ -108,3 +115,12 @@ C {lab_pin.sym} 1800 -270 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {capa.sym} 2100 -300 0 0 {name=C9 m=1 value=3f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2100 -330 0 0 {name=l54 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 2100 -270 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 -600 0 0 {name=C10 model=cap_cmim w=5.66e-6 l=5.66e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -630 0 0 {name=l56 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 0 -570 0 0 {name=l57 sig_type=std_logic lab=gc}
+C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=C11 model=cap_cmim w=5.66e-6 l=5.66e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -630 0 0 {name=l58 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 300 -570 0 0 {name=l59 sig_type=std_logic lab=gc}
+C {sg13g2_pr/rppd.sym} 600 -600 0 0 {name=R4 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -630 0 0 {name=l60 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 600 -570 0 0 {name=l61 sig_type=std_logic lab=gc}

@@ -5,6 +5,10 @@ V {}
 S {}
 E {}
 T {common gate, gm+gmb 20 mS at 2 mA} 40 -70 0 0 0.2 0.2 {}
+T {The drain load is Ld alone, whose own loss gives about 400 ohm at 2 nH, so the
+loaded Q is near 9 and the drain rejects 2.4 and 5.8 GHz by about 5 dB more than
+a 4 nH coil with rppd. The MIM corners move the drain tuning by up to 5%, which
+the gain rows cover. Ld is the ld parameter of the chain.} -400 -600 0 0 0.2 0.2 {}
 T {cascode, L 0.26 for low Vgs at 1.08 V} 340 -70 0 0 0.2 0.2 {}
 T {replica diode, one M1 finger} 640 -70 0 0 0.2 0.2 {}
 T {replica of the Ls DC drop} 940 -70 0 0 0.2 0.2 {}
@@ -12,8 +16,7 @@ T {filters diode noise} 40 190 0 0 0.2 0.2 {}
 T {gate bypass, 16 ohm at 4 GHz} 340 190 0 0 0.2 0.2 {}
 T {en filter, 10 ns} 640 190 0 0 0.2 0.2 {}
 T {cascode gate bypass} 940 190 0 0 0.2 0.2 {}
-T {sets 400 ohm with Ld} 40 450 0 0 0.2 0.2 {}
-T {tunes Ld to 3.993 GHz, returned to vdd} 340 450 0 0 0.2 0.2 {}
+T {tunes the 2 nH Ld near 4.05 GHz, returned to vdd} 340 450 0 0 0.2 0.2 {}
 T {wire load} 640 450 0 0 0.2 0.2 {}
 T {wire load} 940 450 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
@@ -52,10 +55,7 @@ C {lab_pin.sym} 600 290 0 0 {name=p26 lab=casg}
 C {sg13g2_pr/cap_cmim.sym} 900 260 0 0 {name=C2 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 230 0 0 {name=p27 lab=casg}
 C {lab_pin.sym} 900 290 0 0 {name=p28 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R4 w=2e-6 l=7.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 490 0 0 {name=p29 lab=vdd}
-C {lab_pin.sym} 0 550 0 0 {name=p30 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 300 520 0 0 {name=C3 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 520 0 0 {name=C3 model=cap_cmim w=19.6e-6 l=19.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 490 0 0 {name=p31 lab=out}
 C {lab_pin.sym} 300 550 0 0 {name=p32 lab=vdd}
 C {capa.sym} 600 520 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire load"}
