@@ -9,7 +9,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= tt_1p20V_25C
 
 .PHONY: all netlists symbols layout plots-layout receive bench check test signoff clean
-.PHONY: sequencer-netlist sequencer-bench sequencer-flow plots
+.PHONY: sequencer-netlist sequencer-bench sequencer-flow plots ci-two-cores
 
 all: netlists
 
@@ -89,6 +89,13 @@ signoff: netlists layout
 # of every configuration in signoff/
 check: test netlists layout
 	$(SIGNOFF_ALL); echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# TWO-CORE RUN
+# Wall time of the whole sign-off on two cores, for CI on a small machine.
+ci-two-cores: netlists layout
+	@start=$$(date +%s); status=0; \
+	for config in $(CONFIGS); do taskset -c 0,1 signoff run $$config -j 2 || status=1; done; \
+	echo "two-core wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # REVIEW SWEEPS AND CORNER CROSSINGS
 # Each point is one signoff sim run in a folder of its own, so make -j 2 runs

@@ -31,7 +31,9 @@ vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 bpulse emf 0 v={apk*sin(6.2831853*f0*time)*(exp(-(time-403n)**2/(2*tsig**2)) + exp(-(time-603n)**2/(2*tsig**2)) + exp(-(time-703n)**2/(2*tsig**2)) + exp(-(time-1003n)**2/(2*tsig**2)))}
 * Devices are silent in transient, so seeded white noise stands in for the
 * front end's own. Its density comes from .noise below, so it is an estimate.
-vnoise emf2 emf dc 0 trrandom(2 {tnoise} 0 {nsig} 0)
+* It starts 10 ns before the first bit, because each of its samples is a
+* time step and the wake-up before that holds no bit.
+vnoise emf2 emf dc 0 trrandom(2 {tnoise} 390n {nsig} 0)
 vac emf3 emf2 dc 0 ac 1
 rsrc emf3 rf_in 50
 

@@ -178,8 +178,15 @@ from the review of the new strobe, which changed the architecture.
      - A -10 dBm interferer at 2.4 GHz lifts a zero's detector level to
        within one offset sigma of the threshold.
      - medium
-     - *to come*
-     - An interferer bench at 2.4 and 5.8 GHz at every corner, *to come*.
+     - The LNA drain is tuned by Ld alone (2 nH, loaded Q near 9), which
+       rejects 2.4 GHz by 18.4 dB and 5.8 GHz by 15.1 dB. The detector's
+       replica follows the tank's common mode, which the 5.8 GHz tone
+       excites. The comparator threshold rose by about 9 mV. The tone
+       still moves a zero by more than one offset sigma at tt_1p20V_25C
+       and ff_1p32V_m40C, but the zero stays at least four offset sigma
+       below the trip point at every corner.
+     - Interferer bench at 2.4 and 5.8 GHz at every corner, with the goals
+       interferer_margin_* (trip less zero, over the offset sigma).
    * - R18
      - The offset bench fed the detector from an ideal current source.
      - low

@@ -276,6 +276,80 @@ Strobe high in power-down
    and the strobe sat at vdd. The first inverter became a NAND with en, so
    the latch clock is low in power-down and rises only on a strobe.
 
+Interferer
+----------
+
+Attempt 1
+   A -10 dBm tone at the matched input, with the pulse at 2.8 mV peak,
+   read zeros as ones at every corner before any change (interferer bench,
+   seeded noise then still sized from ngspice's integrated total). The zero
+   reached 9.1 mV with the tone at 2.4 GHz and 41.5 mV at 5.8 GHz at
+   tt_1p20V_25C, and 29.5 and 69.4 mV at ff_1p32V_m40C, against trip points
+   of 10.6 to 16.1 mV. The 5.8 GHz tone reached the tank mostly as common
+   mode, about 135 mV a side, because the tank's common mode resonates near
+   5.4 GHz, and the detector's follower pair detects common mode as it
+   detects the difference. Two changes followed. The detector's replica
+   gates now sit on a node coupled from tp and tn by two 48 fF MIMs, so the
+   replica follows the tank's common mode from 2.4 to 5.8 GHz. The LNA drain
+   lost its parallel rppd, and Ld went from 4 to 2 nH with a larger MIM, so
+   the load alone sets a loaded Q near 9 and the LNA rejects 2.4 GHz by
+   18.4 dB (12.8 dB before) and 5.8 GHz by 15.1 dB (9.7 dB). Every bit was
+   then received, but at ff_1p32V_m40C the zero under the 2.4 GHz tone
+   read 15.4 mV against a 24.3 mV trip point, 3.7 offset sigma. The tone
+   adds about 4.6 mV of it. The rest is the zero's own growth from noise at
+   the fast corner, where it grows 3.6 Np to the strobe.
+
+Attempt 2
+   The comparator's built-in threshold went from 11 to 18% more width on
+   inp (M5 and its balancing devices M7 and M26 widened in proportion). The
+   trip point rose by about 9 mV at every corner, to 32.8 mV at
+   tt_1p20V_25C, 31.9 and 22.9 mV at the slow corners and 33.2 mV at
+   ff_1p32V_m40C. Ones under either tone still read 58 to 174 mV at the
+   strobe, and the zero at ff_1p32V_m40C keeps 7 offset sigma of margin.
+   The higher threshold also lowers the false-one rate of a noise-started
+   zero at the fast corner, which the model puts near 1% a zero with the
+   old threshold.
+
+Model
+-----
+
+Undamped tank before the crossing
+   The first model extrapolated the tail's conductance ramp back from the
+   crossing to the clock edge, which left the quenched tank almost
+   undamped before the crossing, so a zero started from too much noise.
+   The model now has a pre-bias loss of its own, fitted from an AC sweep of
+   the chain with clk low (0.53 to 0.73 Np/ns over the corners), and after
+   the edge the damping falls by a fitted step and an exponential to the
+   plateau, fitted to the whole log-envelope of a kicked transient. The
+   zero's noise at the strobe changed little, because most of it builds up
+   after the edge.
+
+Growth deck unlike the growth bench
+   The model's growth deck first drove the leaf cells with its own clock
+   path and no supply resistor, and read 1.12 to 3.71 Np against the growth
+   bench's 1.14 to 3.61 Np. It now drives the receiver chain as the growth
+   bench does, with the kick 3 ns before the edge so that the pre-bias decay
+   can be fitted, and agrees within 0.04 Np except at ff_1p32V_m40C, where
+   it reads 0.24 Np higher because the bench's later kick is still ringing
+   at the crossing.
+
+A model row that the design missed
+   A first project row held the model's BER at the specification's 5 mV
+   input to 1e-3. With the comparator threshold of that time the model gave
+   4.3e-3 at ff_1p32V_m40C, where a zero grows 3.8 Np and its noise meets
+   the threshold, so the row could catch no fault. The planted fault now
+   aims at a row on the model's front-end gain. After the threshold was
+   raised (Interferer, attempt 2) the model's BER at -60 dBm came to
+   4.6e-4 at ff_1p32V_m40C.
+
+Sequencer bench reading zeros as ones
+   The sequencer's Icarus bench drives the model with its default
+   parameters. Once the model gained its pre-bias damping, those defaults
+   let noise-started zeros pass the default threshold, and the bench
+   counted five zeros read as ones, which were no fault of the sequence.
+   The bench now runs the model without noise. The model's own command
+   bench holds its noise and error rate.
+
 Benches
 -------
 
@@ -286,6 +360,17 @@ Ideal bias in the front-end benches
    2.9 mA, so those benches read 33.0 dB and -25.2 dB there instead of
    28.2 dB and -16.2 dB. Both benches now take their currents from the bias
    cell, and the detector bench sweeps ib from 25 uA.
+
+Seeded noise read low by ngspice's integrated total
+   The receive benches sized their seeded input noise from ngspice's
+   ``inoise_total`` over 3.5 to 4.5 GHz divided by the square root of the
+   band. With the tank's gain peaking inside the band that total read
+   0.84 nV/rtHz at tt_1p20V_25C, while the spectrum it integrates runs from
+   1.43 to 1.73 nV/rtHz (rms 1.51), and it came out nan at ss_1p08V_m40C
+   once the S2D reference device's gate noise passed through zero near
+   3.9 GHz. Every receive run before this fix added about 1.8 times too
+   little noise. The receive, short receive and interferer decks now take
+   the rms of the spectrum, and stop with an error when it is not positive.
 
 Layout
 ------
@@ -352,4 +437,19 @@ CPU time over budget
    and 9.680 mW, in 961 s of CPU instead of 1303 s. The offset bisection
    stops after 11 steps (0.05 mV) instead of 14. The next whole run used
    162.9 CPU-minutes and 22.2 minutes on 8 cores.
+
+CPU time over budget again
+   The sequencer at transistor level, the model, the interferer bench and
+   the correctly sized receive noise put a whole run near 198 CPU-minutes
+   (a make check on six shared cores, commit 0104ecc, with the sequencer
+   bench still failing). The receive runs took about 19 minutes each. The
+   receive noise now starts 10 ns before the first bit, since each noise
+   sample is a time step: at tt_1p20V_25C that cut the run from 1162 to
+   958 s with 8 of 8 bits and a 143.3 mV step (142.0 mV before). Earlier in
+   this work the tuning sweep moved from 5 to 10 ps with the trapezoidal
+   warping mapped back (tt_1p20V_25C: 348 s in place of 518 s, the same
+   best code and error, steps within 0.5 MHz), the offset bisection moved
+   from alterparam and reset to alter (16.1 to 10.9 s a sample, the same
+   trip point), and the power-down transient was shortened from 1.5 to
+   0.9 us (the same currents).
 

@@ -26,7 +26,11 @@ module rebeq_sequencer_tb;
   bit [7:0] pattern = 8'b10110010;
 
   rebeq_sequencer dut (.clk(clk), .en(en), .bias_en(bias_en), .clk_q(clk_q), .ready(ready));
-  rebeq_model receiver (.en(bias_en), .clk(clk_q), .code(code), .rf_mv(rf_mv), .data(data));
+  // The model runs without noise, so that a zero is never read as a one by
+  // chance and every miss is the sequence's. Its own command bench holds
+  // its noise and error rate.
+  rebeq_model #(.lna_noise_nv(0.0), .s2d_noise_nv(0.0)) receiver (
+    .en(bias_en), .clk(clk_q), .code(code), .rf_mv(rf_mv), .data(data));
 
   task automatic fail(input string message);
     failures++;
