@@ -92,7 +92,7 @@ Timing
 
 Each bit period starts with the rising edge of ``clk``. The pulse is
 expected 3 ns after that edge. The tank conductance crosses zero 1.5 to 3.5
-ns after the edge, and the strobe clocks the comparator 5.7 to 9.0 ns after
+ns after the edge, and the strobe clocks the comparator 5.6 to 8.9 ns after
 it over the corners. The comparator's latch holds the decision until the
 falling edge of ``clk``, 25 ns after the rising one, where a kit flip-flop
 registers it on ``data``. The low phase of ``clk`` quenches the tank.
@@ -108,7 +108,7 @@ registers it on ``data``. The low phase of ``clk`` quenches the tank.
      - 3
      - ns
    * - strobe (comparator decision)
-     - 5.7 to 9.0
+     - 5.6 to 8.9
      - ns
    * - data valid, falling edge of clk plus the flip-flop's delay
      - 25
@@ -136,8 +136,8 @@ Performance
 -----------
 
 The table below gives every row of the sign-off at each locked corner,
-from {RUN}. The worst value is given where a row is judged at several
-points of one corner (supply or temperature sweeps at the fast process,
+from the clean-clone CI run of commit 8221fb2 (``bash .ci/run``). The
+worst value is given where a row is judged at several points of one corner (supply or temperature sweeps at the fast process,
 for example). The oscillator core is simulated as its extraction
 (capacitance only) wherever it appears, and every other block as its
 schematic with estimated wire loads. Rows on the model come from the
@@ -159,10 +159,10 @@ the offset sigma:
      - ss_1p08V_m40C
      - ff_1p32V_m40C
    * - detector step over offset sigma
-     - 61.5
+     - 62.2
      - 32.0
      - 38.6
-     - 68.9
+     - 71.2
    * - interferer margin (offset sigma)
      - 12.5
      - 13.5
@@ -220,7 +220,7 @@ Receive waveforms
 -----------------
 
 The plot shows the first bit pair of the receive bench at tt_1p20V_25C
-(a one whose pulse is centred at 403 ns and a zero at 500 ns) from {RUN}: the differential tank
+(a one whose pulse is centred at 403 ns and a zero at 500 ns) from the same run: the differential tank
 voltage, the detector output, and the gated clock, strobe, latch and data.
 
 .. image:: plots/receive_pair.png

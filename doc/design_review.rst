@@ -78,10 +78,11 @@ from the review of the new strobe, which changed the architecture.
        20 MHz low, and the planned benches overran the CI time.
      - high
      - Absolute frequency comes from a 1 ps run around the best code. Steps
-       and range come from the 5 ps sweep.
+       and range come from a 10 ps sweep whose trapezoidal warping is mapped
+       back before the best code is chosen.
      - Tuning bench. The best code at 1 ps and at 0.5 ps agrees within
-       0.16 MHz at every corner (doc/runs, sweep-tuning-step). A timed
-       ``signoff run -j 2`` has not been made.
+       0.16 MHz at every corner (doc/runs, sweep-tuning-step). The whole
+       sign-off took 99.2 minutes on two cores (doc/runs, ci-two-cores).
    * - R7
      - Supply ripple reaches one S2D gate only, so a ripple edge rings the
        tank differentially and can start a zero early.

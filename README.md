@@ -68,7 +68,11 @@ bit error rate and the sensitivity. `doc/datasheet.rst` is the datasheet.
 
 ## Results
 
-The figures below come from RUNREF. The oscillator core is simulated as
+The figures below come from `bash .ci/run` on a clean clone of commit
+8221fb2 with an empty HOME: 26.8 minutes of wall time on 8 cores, two of
+which another simulation held for most of the run, and 170 CPU-minutes.
+It exited 0 with 105 tests passed, SIGNOFF PASS for the drawn core and
+SIGNOFF OPEN for the receiver, whose one open row is below. The oscillator core is simulated as
 its extraction (capacitance only, fingers folded into multi-finger devices)
 wherever it appears, and every other block as its schematic with estimated
 wire loads. Rows on the model come from the real-number model, fitted at
@@ -78,9 +82,9 @@ the same corner. `doc/datasheet.rst` has every row at each corner.
 |---|---|---|---|---|---|
 | receive, bits of 10110010 | 8 | 8 | 8 | 8 | 8 |
 | average power (mW) | at most 16, typical | 9.66 | | | |
-| detector step, one less zero (mV) | 4 offset sigma | 142.0 | 72.7 | 66.8 | 170.8 |
+| detector step, one less zero (mV) | 4 offset sigma | 143.7 | 72.7 | 66.9 | 176.6 |
 | comparator offset sigma, 30 samples (mV) | (stretch) | 2.31 | 2.27 | 1.73 | 2.48 |
-| step over offset sigma | at least 4 | 61.5 | 32.0 | 38.6 | 68.9 |
+| step over offset sigma | at least 4 | 62.2 | 32.0 | 38.6 | 71.2 |
 | front-end gain, quenched off (dB) | at least 24 | 31.3 | 28.7 | 27.3 | 30.4 |
 | worst S11, 3.75 to 4.25 GHz (dB) | at most -8 | -24.9 | -21.2 | -16.3 | -23.5 |
 | best code's error from 3.993 GHz (MHz) | at most 10 | 1.4 | 3.2 | 3.3 | 3.3 |
@@ -101,7 +105,7 @@ power-down, the model and the interferer of design review R17:
 |---|---|---|---|---|---|
 | strobe after the clk edge (ns) | 5 to 12 | 7.09 | 8.92 | 8.89 | 5.64 |
 | growth of a kicked zero to the strobe (Np) | 2 to 4 | 3.02 | **1.18** | **1.43** | 3.59 |
-| decay of a one over the low phase (Np) | at least 9 | 41.1 | 41.0 | 38.7 | 36.0 |
+| decay of a one over the low phase (Np) | at least 9 | 37.0 | 38.8 | 39.5 | 34.1 |
 | tail current in the gain bench (uA) | at most 13 | 0.07 | 0.32 | 0.00 | 0.07 |
 | detector headroom, ib 25 to 80 uA (mV) | at least 0 | 157.6 | 43.5 | 26.1 | 176.2 |
 | comparator input pair headroom (mV) | at least 0 | 318.6 | 239.5 | 335.6 | 389.2 |
