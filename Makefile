@@ -54,9 +54,13 @@ build/layout/osc_core.merged.spice: build/layout/osc_core.gds layout/extract.tcl
 
 plots-layout: doc/plots/osc_core_layout.png
 
-# datasheet curves from the last make check, with Debian's matplotlib
+# datasheet curves and row table from the last make check, with Debian's
+# matplotlib; RUN names that run in doc/rows.rst
+RUN ?= the last make check
 plots:
-	/usr/bin/python3 doc/plots/datasheet.py build/signoff/rebeq/spec doc/plots
+	$(PYTHON) doc/plots/datasheet.py build/signoff/rebeq/spec doc/plots
+	$(PYTHON) doc/plots/rows.py build/signoff/rebeq/spec/values.csv "$(RUN)" doc/rows.rst \
+	  signoff/rebeq.toml signoff/rebeq.limits.toml
 
 doc/plots/osc_core_layout.png: build/layout/osc_core.gds doc/plots/layout.py
 	$(PYTHON_EXE) doc/plots/layout.py $< $@

@@ -167,9 +167,9 @@ make check      # unit tests, netlists, the drawn core, then the whole sign-off 
 while designing. `make sequencer-bench` and `make sequencer-flow` run the
 sequencer's Icarus benches and its OpenROAD flow alone. `make -j 6 sweeps`
 runs the review sweeps and the corner crossings (about an hour on 6 cores).
-After `make check`, `make plots` draws the datasheet's curves from the run,
-and `make plots-layout` renders the layout picture from the built GDS with
-KLayout's Python module.
+After `make check`, `make plots RUN="..."` draws the datasheet's curves and
+writes its table of rows from that run, and `make plots-layout` renders the
+layout picture from the built GDS with KLayout's Python module.
 
 ## Repository
 
