@@ -10,6 +10,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "meas"))
+import receive as receive_bench  # noqa: E402
+
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_105C", "ss_1p08V_m40C", "ff_1p32V_m40C"]
 SIZE = (6.0, 3.4)
 DPI = 100
@@ -26,23 +29,13 @@ def run_folder(spec, bench, corner):
     return folder
 
 
-def read_columns(path, count):
-    """Rows of a wrdata file with a header line, as lists of floats."""
-    if not os.path.isfile(path):
-        raise MissingData(f"no file {path}")
-    rows = []
-    with open(path) as handle:
-        next(handle, None)
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) < count:
-                raise MissingData(f"short line in {path}: {line.strip()}")
-            rows.append([float(field) for field in fields[:count]])
-    if not rows:
-        raise MissingData(f"no data in {path}")
-    return [list(column) for column in zip(*rows)]
+def read_columns(path, names):
+    """The scale and the named columns of a wrdata file, read by the receive bench's reader."""
+    try:
+        found = receive_bench.load(path, names)
+    except receive_bench.MeasureError as error:
+        raise MissingData(str(error))
+    return [found["time"]] + [found[name] for name in names]
 
 
 def sweep_frequencies(log):
@@ -68,9 +61,9 @@ def save(figure, name, out):
 def front_end(spec, out):
     figure, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
     for corner in CORNERS:
-        frequency, gain = read_columns(os.path.join(run_folder(spec, "gain", corner), "gain_ac.dat"), 2)
+        frequency, gain = read_columns(os.path.join(run_folder(spec, "gain", corner), "gain_ac.dat"), ["gain_db"])
         gain_axis.plot([f / 1e9 for f in frequency], gain, label=corner)
-        frequency, s11 = read_columns(os.path.join(run_folder(spec, "s11", corner), "s11_ac.dat"), 2)
+        frequency, s11 = read_columns(os.path.join(run_folder(spec, "s11", corner), "s11_ac.dat"), ["s11_db"])
         s11_axis.plot([f / 1e9 for f in frequency], s11, label=corner)
     gain_axis.axhline(24, color="grey", linestyle="--", linewidth=0.8)
     gain_axis.set_xlabel("frequency (GHz)")
@@ -104,7 +97,8 @@ def bank(spec, out):
 
 def receive(spec, out, start=400e-9, stop=600e-9):
     folder = run_folder(spec, "receive", "tt_1p20V_25C")
-    time, tank, detector, strobe, clock, decision, data, _ = read_columns(os.path.join(folder, "receive.dat"), 8)
+    time, tank, detector, strobe, clock, decision, data, _ = read_columns(
+        os.path.join(folder, "receive.dat"), list(receive_bench.COLUMNS))
     keep = [k for k, t in enumerate(time) if start <= t <= stop]
     if not keep:
         raise MissingData(f"receive.dat has no samples from {start} to {stop}")
