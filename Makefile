@@ -9,7 +9,7 @@ PYTHON ?= /usr/bin/python3
 CORNER ?= tt_1p20V_25C
 
 .PHONY: all netlists symbols layout plots-layout receive bench check test signoff clean
-.PHONY: sequencer-netlist sequencer-bench sequencer-flow plots ci-two-cores
+.PHONY: sequencer-netlist sequencer-bench sequencer-flow plots ci-two-cores schematic-compare
 
 all: netlists
 
@@ -64,6 +64,14 @@ plots:
 
 doc/plots/osc_core_layout.png: build/layout/osc_core.gds doc/plots/layout.py
 	$(PYTHON_EXE) doc/plots/layout.py $< $@
+
+# SCHEMATIC COMPARISON
+# Netlists every cell at COMPARE_BASE and in the work tree and compares them
+# with netgen and line by line, one result line per cell.
+COMPARE_BASE ?= 313fc4e
+
+schematic-compare:
+	flow/schematic_compare.sh $(COMPARE_BASE) $(CELLS)
 
 # symbols are generated from the schematics and committed
 symbols:
@@ -128,6 +136,20 @@ $(SWEEP_LOGS)/%.log: FORCE | netlists layout
 	SWEEPS_SCHEMATIC=$(SWEEP_SCHEMATIC) $(PYTHON) sweeps/sweeps.py run $*
 
 FORCE:
+
+# EXTRACTION VIEWS
+# The core alone on its coils at code 32, pair off, in the folded view that
+# the benches simulate and in Magic's flat view of lone fingers.
+VIEWS_LOG := doc/runs/extraction-views.txt
+
+.PHONY: extraction-views
+extraction-views: layout
+	@{ echo "make extraction-views at commit $$(git rev-parse --short HEAD), tt_1p20V_25C, core alone on 1 nH coils, code 32, pair off"; \
+	  for view in merged flat; do \
+	    signoff sim sweeps/views.toml core_views --corner tt_1p20V_25C -D view=$$view --out build/work/views-$$view \
+	      > build/work/views-$$view.log 2>&1 || { echo "$$view: run failed, see build/work/views-$$view.log"; continue; }; \
+	    echo "$$view: $$(grep -o 'resonance_mhz=[0-9.e+-]*' build/work/views-$$view.log | head -1) MHz"; \
+	  done; } | tee $(VIEWS_LOG)
 
 clean:
 	rm -rf build

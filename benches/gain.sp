@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 1k
-xbias vdd 0 en iblna ibs2d ibquench ibdet bias
+xbias vdd 0 en iblna ibs2d ibquench ibdet bias_ok bias
 
 * SOURCE AND LNA
 * Vs is 1 V open circuit, so the matched input carries Vs/2.

@@ -13,7 +13,7 @@ vthr thr 0 {thr_nominal_mv}
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 1k
-xbias vdd 0 en ib_lna ib_s2d ib_quench ib bias
+xbias vdd 0 en ib_lna ib_s2d ib_quench ib bias_ok bias
 
 * DETECTOR AS SOURCE
 * The series source adds the trial difference. The trip point is read at the

@@ -18,8 +18,8 @@ vcomp vdd vdd_comp 0
 vlogic vdd vdd_logic 0
 
 * INPUTS
-* en held low; every code bit low (code 0, all bank gates low) or high (code
-* 63, all high); clk running or stopped at its input.
+* en held low; every code and trim bit low (code 0, all bank gates low) or
+* high (code 63, all high); clk running or stopped at its input.
 ven enin 0 0
 ren enin en 1k
 vclk clkin 0 pulse(0 {vdd*clkon} 0 0.2n 0.2n 24.8n 100n)
@@ -31,10 +31,15 @@ rcode2 codes c2 1k
 rcode3 codes c3 1k
 rcode4 codes c4 1k
 rcode5 codes c5 1k
+rtrim0 codes r0 1k
+rtrim1 codes r1 1k
+rtrim2 codes r2 1k
+rtrim3 codes r3 1k
+rtrim4 codes r4 1k
 rsrc rf_in 0 50
 
 xdut vdd_bias vdd_lna vdd_s2d vdd_tank vdd_osc vdd_quench vdd_det vdd_comp vdd_logic 0
-+ rf_in en clk c0 c1 c2 c3 c4 c5 data ready rebeq_split
++ rf_in en clk c0 c1 c2 c3 c4 c5 r0 r1 r2 r3 r4 data ready rebeq_split
 
 .control
 option reltol=1e-4

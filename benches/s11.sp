@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 1k
-xbias vdd 0 en iblna ibs2d ibquench ibdet bias
+xbias vdd 0 en iblna ibs2d ibquench ibdet bias_ok bias
 
 * PORT AND LNA
 * A 1 V open-circuit source behind 50 ohm, so S11 = 2 v(rf_in) - 1.

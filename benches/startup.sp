@@ -24,7 +24,7 @@ rcode4 0 c4 1k
 rcode5 vdd c5 1k
 rsrc rf_in 0 50
 xdut vdd_bias vdd vdd vdd vdd vdd vdd vdd vdd 0
-+ rf_in en clk c0 c1 c2 c3 c4 c5 data ready rebeq_split
++ rf_in en clk c0 c1 c2 c3 c4 c5 0 0 0 0 0 data ready rebeq_split
 
 .control
 tran 0.2n 800n

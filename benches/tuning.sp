@@ -9,14 +9,15 @@ xcoiln vdd tn coil l=1n
 * TANK LOADS AND TAIL AT THE PLATEAU
 * The receiver's own front end and detector load the tank. The quench holds
 * the tail at its plateau because clk is held high.
-xbias vdd 0 vdd ib_lna ib_s2d ib_quench ib_det bias
+xbias vdd 0 vdd ib_lna ib_s2d ib_quench ib_det bias_ok bias
 xls rf_in 0 coil l=10n
 rsrc rf_in 0 50
 xlna vdd 0 vdd rf_in lna_out ib_lna lna
 xld vdd lna_out coil l=2n
 xs2d vdd 0 lna_out tp tn ib_s2d vdd s2d
 xdet vdd 0 tp tn det_p det_n ib_det envdet
-xquench vdd 0 vdd vdd ib_quench vtail strobe quench
+* trim 5, the plateau of 15 units
+xquench vdd 0 vdd vdd ib_quench vtail strobe bias_ok vdd 0 vdd 0 0 quench
 
 * CODE SOURCES
 * Each code bit is a sweep source in series with a fine-run source, and alterparam

@@ -26,6 +26,9 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS   = $(REBEQ_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(REBEQ_ROOT)/flow/fastroute.tcl
 
+# CLOCK WAVEFORM AFTER GLOBAL ROUTING
+export POST_GLOBAL_ROUTE_TCL = $(REBEQ_ROOT)/flow/clock_waveform.tcl
+
 # FILL
 # Fillers only, without the decap cells of the platform's list
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -137,6 +137,17 @@ def time_average(time, values, start, stop):
     return area / (stop - start)
 
 
+def wakeup_strobe(time, strobe, clkq, half):
+    """Highest strobe level from the start of the run to the first rise of the gated clock."""
+    rises = crossings(time, clkq, half, "rise")
+    if not rises:
+        raise MeasureError("the gated clock never rises")
+    before = [level for moment, level in zip(time, strobe) if moment < rises[0]]
+    if not before:
+        raise MeasureError("no samples before the first gated clock edge")
+    return max(before)
+
+
 # FIGURES
 
 def evaluate(columns, pattern=PATTERN, first_edge=FIRST_EDGE, period=PERIOD):
@@ -193,6 +204,7 @@ def evaluate(columns, pattern=PATTERN, first_edge=FIRST_EDGE, period=PERIOD):
         "quench_decay_min_np": min(bit["decay"] for bit in ones),
         "latch_setup_min_ns": 1e9 * min(bit["setup"] for bit in bits),
         "latch_hold_min_ns": 1e9 * min(bit["hold"] for bit in bits),
+        "strobe_wakeup_mv": 1e3 * wakeup_strobe(time, columns["strobe"], columns["clkq"], half),
     }
     return figures, bits
 

@@ -2,7 +2,7 @@
 
 .include spice/rebeq.spice
 
-.param code=32 nsig=0
+.param code=32 trim=5 nsig=0 kick=0
 .param f0=3.993e9 tsig=0.966n apk=10m tnoise=50p
 
 * STIMULUS SETTINGS
@@ -37,95 +37,43 @@ vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vt0 r0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}
+vt1 r1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2 r2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vt3 r3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+vt4 r4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
 
 * RF SOURCE
 * Gaussian pulses as in the receive bench, 10 mV peak EMF behind 50 ohm,
 * centred centre ns after the edge of each bit that is a one.
 .param t1={tedge + pulse_ns*1n} t2={tedge + period + pulse_ns*1n}
-bpulse emf 0 v={apk*sin(6.2831853*f0*time)*(first*exp(-(time-t1)**2/(2*tsig**2)) + second*exp(-(time-t2)**2/(2*tsig**2)))}
+* The trim search adds a 0.3 ns kick of peak kick before its clock edge.
+bpulse emf 0 v={apk*sin(6.2831853*f0*time)*(first*exp(-(time-t1)**2/(2*tsig**2)) + second*exp(-(time-t2)**2/(2*tsig**2)))
++ + kick*sin(6.2831853*f0*time)*exp(-(time-tedge+0.5n)**2/(2*0.09e-18))}
 * Seeded white noise stands in for the silent devices. Its density comes
-* from .noise below.
+* from .noise.
 vnoise emf2 emf dc 0 trrandom(2 {tnoise} 0 {nsig} 0)
 vac emf3 emf2 dc 0 ac 1
 rsrc emf3 rf_in 50
 
 * RECEIVER
-xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data rebeq_chain
+xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 r0 r1 r2 r3 r4
++ data en bias_ok rebeq_chain
 
 .control
 option reltol=1e-4
 
-* BANK CODE BY AC RESONANCE
-* The same bisection as the receive bench, with results kept in the const plot.
-let flo_keep = 0
-let fhi_keep = 0
-let best = 0
-let fbest = 0
-let sigma = 0
-let en_nv = 0
-let lo = 0
-let hi = 63
-let steps = 0
-while hi - lo > 1
-  let mid = floor((lo + hi)/2)
-  alterparam code = $&mid
-  reset
-  ac lin 321 3.2G 4.8G
-  let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
-  meas ac fres max_at tank_ac
-  if fres <= 3.993e9
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let steps = steps + 1
-  if steps > 8
-    break
-  end
-end
-alterparam code = $&lo
-reset
-ac lin 321 3.2G 4.8G
-let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
-meas ac flo max_at tank_ac
-let flo_keep = flo
-alterparam code = $&hi
-reset
-ac lin 321 3.2G 4.8G
-let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
-meas ac fhi max_at tank_ac
-let fhi_keep = fhi
-let best = lo
-let fbest = flo_keep
-if abs(fhi_keep - 3.993e9) < abs(flo_keep - 3.993e9)
-  let best = hi
-  let fbest = fhi_keep
-end
-let fres_mhz = fbest/1e6
-echo "bank_code = $&best"
-echo "resonance_mhz = $&fres_mhz"
-
-* INPUT-REFERRED NOISE
-alterparam code = $&best
-reset
-* The density is the rms of the spectrum over the band. ngspice's own
-* integrated total read it 1.8 times low at tt_1p20V_25C, where the tank's
-* gain peaks inside the band, and nan at the slow cold corner.
-noise v(xdut.tp, xdut.tn) vac lin 41 3.5G 4.5G
-setplot previous
-let density = sqrt(mean(inoise_spectrum^2))
-let sigma = density*sqrt(1/(2*50p))
-let en_nv = density*1e9
-echo "input_noise_nv = $&en_nv"
-setplot const
-if sigma > 0
-else
-  echo "error: no input noise from .noise"
-  quit 1
-end
+* CODE, TRIM AND NOISE
+set tank_p = xdut.tp
+set tank_n = xdut.tn
+set strobe_node = xdut.strobe
+set clock_node = clk
+set edge_time = 10n
+.include benches/search/bank_code.ctl
+.include benches/search/trim.ctl
+.include benches/search/noise.ctl
 
 * TRANSIENT
-alterparam nsig = $&sigma
 reset
 save v(xdut.det_p) v(xdut.det_n) v(xdut.strobe) v(xdut.decision) v(data) v(vddm)
 let stop = tedge + period + 28n

@@ -34,7 +34,9 @@ rcode5 code5 c5 1k
 * RECEIVER
 * The kick and the AC drive reach the tank inside the receiver by its
 * flattened node names.
-xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data rebeq_chain
+* trim 5, the plateau of 15 units
+xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5
++ vdd 0 vdd 0 0 data en bias_ok rebeq_chain
 ikick xdut.tp 0 pulse(0 5m 0.2n 20p 20p 100p 1)
 iac xdut.tn xdut.tp dc 0 ac 1
 

@@ -1,46 +1,157 @@
-// Reset test of the wake-up sequencer: no output may be unknown once en is low.
+// Reset test of the wake-up sequencer: no output may be unknown once clk has been low with defined inputs.
 `timescale 1ns / 1ps
+
+// The synthesised netlist has its buses split into scalar ports. It is
+// joined here by position, in the pin order of the SPICE subcircuit.
+module rebeq_sequencer_pins (
+  input  logic       clk, en, bias_ok,
+  input  logic [5:0] code_pin,
+  input  logic [4:0] trim_pin,
+  output wire        bias_en, clk_q, released, ready,
+  output wire  [5:0] code,
+  output wire  [4:0] trim
+);
+
+`ifdef GATE_LEVEL
+  rebeq_sequencer dut (clk, en, bias_ok,
+    code_pin[0], code_pin[1], code_pin[2], code_pin[3], code_pin[4], code_pin[5],
+    trim_pin[0], trim_pin[1], trim_pin[2], trim_pin[3], trim_pin[4],
+    bias_en, clk_q, released, ready,
+    code[0], code[1], code[2], code[3], code[4], code[5],
+    trim[0], trim[1], trim[2], trim[3], trim[4]);
+`else
+  rebeq_sequencer dut (
+    .clk(clk), .en(en), .bias_ok(bias_ok), .code_pin(code_pin), .trim_pin(trim_pin),
+    .bias_en(bias_en), .clk_q(clk_q), .\release (released), .ready(ready), .code(code), .trim(trim));
+`endif
+
+endmodule
 
 module rebeq_sequencer_reset_tb;
 
-  logic clk = 1'b0;
-  logic en = 1'bx;
-  logic bias_en, clk_q, ready;
+  localparam int STARTS = 2;
+  localparam real CHECK_STEP = 5.0;   // checks fall halfway between the 5 ns grid of the edges
+
+  // Start 0 has en low at power-up and clk rising at 10 ns. Start 1 has en
+  // high from time zero with the bias still starting, and clk high from
+  // time zero until 25 ns.
+  //
+  // bias_ok is unknown until 1 ns in both. A behavioural asynchronous reset
+  // acts on an edge, and one already low at time zero leaves the RTL count
+  // unknown until the first clock edge, where the kit flip-flops of the
+  // netlist are cleared by the level.
+  logic [STARTS-1:0] clk = 2'b10;
+  logic [STARTS-1:0] en = 2'b1x;
+  logic [STARTS-1:0] bias_ok = 2'bxx;
+  logic [5:0] code_pin [STARTS] = '{6'd32, 6'd31};
+  logic [4:0] trim_pin [STARTS] = '{5'd16, 5'd15};
+  wire  [STARTS-1:0] bias_en, clk_q, released, ready;
+  wire  [5:0] code [STARTS];
+  wire  [4:0] trim [STARTS];
+  realtime check_from [STARTS] = '{5.0, 30.0};   // 5 ns into the first clk low phase with defined inputs
   int unknown = 0;
 
-  rebeq_sequencer dut (.clk(clk), .en(en), .bias_en(bias_en), .clk_q(clk_q), .ready(ready));
+  for (genvar s = 0; s < STARTS; s++) begin : start
+    rebeq_sequencer_pins dut (
+      .clk(clk[s]), .en(en[s]), .bias_ok(bias_ok[s]), .code_pin(code_pin[s]), .trim_pin(trim_pin[s]),
+      .bias_en(bias_en[s]), .clk_q(clk_q[s]), .released(released[s]), .ready(ready[s]),
+      .code(code[s]), .trim(trim[s]));
+  end
 
-  // 10 MHz, rising at 10 ns into each period
+  // CLOCKS
+  // 10 MHz, high for 25 ns
   initial forever begin
-    #10 clk = 1'b1;
-    #25 clk = 1'b0;
+    #10 clk[0] = 1'b1;
+    #25 clk[0] = 1'b0;
     #65;
   end
 
-  task automatic checkpoint(input string when);
-    logic [2:0] outputs;
-    outputs = {bias_en, clk_q, ready};
-    for (int i = 0; i < 3; i++)
-      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
-    $display("%9.2f ns  %-28s bias_en=%b clk_q=%b ready=%b", $realtime, when, bias_en, clk_q, ready);
+  initial forever begin
+    #25 clk[1] = 1'b0;
+    #75 clk[1] = 1'b1;
+  end
+
+  // CHECKS
+  // Every output bit that is not 0 or 1 counts once at each check.
+  function automatic int unknown_bits(input logic [14:0] outputs);
+    unknown_bits = 0;
+    for (int i = 0; i < 15; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
+  endfunction
+
+  function automatic logic [14:0] outputs_of(input int s);
+    outputs_of = {bias_en[s], clk_q[s], released[s], ready[s], code[s], trim[s]};
+  endfunction
+
+  initial begin
+    #(CHECK_STEP / 2);
+    forever begin
+      for (int s = 0; s < STARTS; s++)
+        if ($realtime >= check_from[s] && unknown_bits(outputs_of(s)) > 0) begin
+          unknown += unknown_bits(outputs_of(s));
+          show(s, "unknown output");
+        end
+      #(CHECK_STEP);
+    end
+  end
+
+  task automatic show(input int s, input string when);
+    $display("%9.2f ns  start %0d  %-24s bias_en=%b clk_q=%b release=%b ready=%b code=%b trim=%b",
+             $realtime, s, when, bias_en[s], clk_q[s], released[s], ready[s], code[s], trim[s]);
   endtask
 
-  // CHECKPOINTS
-  // Every state starts unknown and en is unknown until 1 ns. Checks fall in
-  // both clk phases, with en low and after en rises.
+  task automatic at(input realtime time_ns);
+    #(time_ns - $realtime);
+  endtask
+
+  // START 0
+  // en low at power-up, a wake-up, then en low for 5 ns inside a window
   initial begin
-    #1 en = 1'b0;
-    #4 checkpoint("en low, clk low");
-    #15 checkpoint("en low, clk high");
-    #100 checkpoint("en low, clk high");
-    #30 checkpoint("en low, clk low");
-    #50 en = 1'b1;
-    #30 checkpoint("counting, clk high");
-    #50 checkpoint("counting, clk low");
-    #100 checkpoint("counting, clk low");
-    #60 checkpoint("ready, clk low");
-    #80 checkpoint("released, clk high");
-    #50 checkpoint("released, clk low");
+    at(1);    en[0] = 1'b0;
+              bias_ok[0] = 1'b0;
+    at(5);    show(0, "en low, clk low");
+    at(20);   show(0, "en low, clk high");
+    at(150);  show(0, "en low, clk low");
+    at(200);  en[0] = 1'b1;
+    at(230);  show(0, "bias starting, clk high");
+    at(330);  bias_ok[0] = 1'b1;
+    at(450);  show(0, "counting, clk low");
+    at(620);  show(0, "released, clk high");
+    at(720);  show(0, "first pulse, clk high");
+    at(760);  show(0, "ready, clk low");
+    at(818);  en[0] = 1'b0;
+              bias_ok[0] = 1'b0;
+    at(823);  en[0] = 1'b1;
+    at(824);  show(0, "en back in a window");
+    at(850);  show(0, "pulse run out, clk low");
+    at(960);  bias_ok[0] = 1'b1;
+              code_pin[0] = 6'd33;
+              trim_pin[0] = 5'd17;
+    at(1360); show(0, "ready again, clk low");
+  end
+
+  // START 1
+  // en high at power-up with clk running, the bias up at 140 ns, then a
+  // supply dip inside a window
+  initial begin
+    at(1);    bias_ok[1] = 1'b0;
+    at(20);   show(1, "power-up, clk high");
+    at(40);   show(1, "bias starting, clk low");
+    at(140);  bias_ok[1] = 1'b1;
+    at(410);  show(1, "released, clk high");
+    at(510);  show(1, "first pulse, clk high");
+    at(550);  show(1, "ready, clk low");
+    at(612);  bias_ok[1] = 1'b0;
+              show(1, "dip in a window");
+    at(642);  bias_ok[1] = 1'b1;
+              code_pin[1] = 6'd32;
+              trim_pin[1] = 5'd16;
+    at(660);  show(1, "after the dip, clk low");
+    at(1050); show(1, "ready again, clk low");
+  end
+
+  initial begin
+    #1500;
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -36,7 +36,7 @@ reset() {
     tb/rebeq_sequencer_reset_tb.sv rtl/rebeq_sequencer.sv "${kit[@]}"
   flow/netlist.sh "$work/netlist"
   echo "gate level:"
-  simulate reset_gates unknown_outputs -s rebeq_sequencer_reset_tb \
+  simulate reset_gates unknown_outputs -s rebeq_sequencer_reset_tb -DGATE_LEVEL \
     tb/rebeq_sequencer_reset_tb.sv "$work/netlist/rebeq_sequencer.v" "${kit[@]}"
 }
 

@@ -153,3 +153,24 @@ def test_backward_time_fails(tmp_path):
     path.write_text(header + "0 0 0 0 0 0 0 1\n2e-9 0 0 0 0 0 0 2\n1e-9 0 0 0 0 0 0 3\n")
     with pytest.raises(receive.MeasureError):
         receive.load(str(path))
+
+
+def wakeup(spurious):
+    time = [index * 1e-9 for index in range(500)]
+    clkq = [VDD if t >= 300e-9 else 0.0 for t in time]
+    strobe = [spurious if 20e-9 <= t < 30e-9 else 0.0 for t in time]
+    strobe = [VDD if 307e-9 <= t < 325e-9 else level for t, level in zip(time, strobe)]
+    return time, strobe, clkq
+
+
+def test_wakeup_strobe_known_answer():
+    time, strobe, clkq = wakeup(0.45)
+    assert receive.wakeup_strobe(time, strobe, clkq, 0.5 * VDD) == pytest.approx(0.45)
+    time, strobe, clkq = wakeup(0.0)
+    assert receive.wakeup_strobe(time, strobe, clkq, 0.5 * VDD) == 0.0
+
+
+def test_wakeup_strobe_needs_a_gated_clock_edge():
+    time, strobe, clkq = wakeup(0.45)
+    with pytest.raises(receive.MeasureError):
+        receive.wakeup_strobe(time, strobe, [0.0] * len(time), 0.5 * VDD)

@@ -4,26 +4,44 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -45 -6 0 0 0.3 0.3 {}
-T {@name} 135 -52 0 0 0.2 0.2 {}
-P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=vdd dir=inout}
-L 7 130 -30 150 -30 {}
-T {vdd} 125 -34 0 1 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=vss dir=inout}
-L 7 130 -10 150 -10 {}
-T {vss} 125 -14 0 1 0.2 0.2 {}
-B 5 -152.5 -32.5 -147.5 -27.5 {name=en dir=in}
-L 4 -150 -30 -130 -30 {}
-T {en} -125 -34 0 0 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=clkq dir=in}
-L 4 -150 -10 -130 -10 {}
-T {clkq} -125 -14 0 0 0.2 0.2 {}
-B 5 -152.5 7.5 -147.5 12.5 {name=ib dir=in}
-L 4 -150 10 -130 10 {}
-T {ib} -125 6 0 0 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=vtail dir=out}
-L 4 130 10 150 10 {}
-T {vtail} 125 6 0 1 0.2 0.2 {}
-B 5 147.5 27.5 152.5 32.5 {name=strobe dir=out}
-L 4 130 30 150 30 {}
-T {strobe} 125 26 0 1 0.2 0.2 {}
+T {@name} 135 -102 0 0 0.2 0.2 {}
+P 4 5 130 -90 -130 -90 -130 90 130 90 130 -90 {}
+B 5 147.5 -82.5 152.5 -77.5 {name=vdd dir=inout}
+L 7 130 -80 150 -80 {}
+T {vdd} 125 -84 0 1 0.2 0.2 {}
+B 5 147.5 -62.5 152.5 -57.5 {name=vss dir=inout}
+L 7 130 -60 150 -60 {}
+T {vss} 125 -64 0 1 0.2 0.2 {}
+B 5 -152.5 -82.5 -147.5 -77.5 {name=en dir=in}
+L 4 -150 -80 -130 -80 {}
+T {en} -125 -84 0 0 0.2 0.2 {}
+B 5 -152.5 -62.5 -147.5 -57.5 {name=clkq dir=in}
+L 4 -150 -60 -130 -60 {}
+T {clkq} -125 -64 0 0 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=ib dir=in}
+L 4 -150 -40 -130 -40 {}
+T {ib} -125 -44 0 0 0.2 0.2 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=vtail dir=out}
+L 4 130 -40 150 -40 {}
+T {vtail} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=strobe dir=out}
+L 4 130 -20 150 -20 {}
+T {strobe} 125 -24 0 1 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=bias_ok dir=in}
+L 4 -150 -20 -130 -20 {}
+T {bias_ok} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=trim0 dir=in}
+L 4 -150 0 -130 0 {}
+T {trim0} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=trim1 dir=in}
+L 4 -150 20 -130 20 {}
+T {trim1} -125 16 0 0 0.2 0.2 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=trim2 dir=in}
+L 4 -150 40 -130 40 {}
+T {trim2} -125 36 0 0 0.2 0.2 {}
+B 5 -152.5 57.5 -147.5 62.5 {name=trim3 dir=in}
+L 4 -150 60 -130 60 {}
+T {trim3} -125 56 0 0 0.2 0.2 {}
+B 5 -152.5 77.5 -147.5 82.5 {name=trim4 dir=in}
+L 4 -150 80 -130 80 {}
+T {trim4} -125 76 0 0 0.2 0.2 {}
