@@ -113,7 +113,7 @@ ci-two-cores: netlists layout
 # Each point is one signoff sim run in a folder of its own, so make -j 2 runs
 # two at a time. Points rerun on every call, so that they see the circuits as
 # they are, and a failed run is recorded in the results under doc/runs.
-SWEEPS := sweep-pulse sweep-ripple sweep-patterns sweep-bank-mismatch sweep-tuning-step crossings
+SWEEPS := sweep-pulse sweep-ripple sweep-patterns sweep-bank-mismatch sweep-tuning-step crossings sweep-interferer
 SWEEP_LOGS := build/work/sweeps-logs
 
 .PHONY: sweeps $(SWEEPS) FORCE
@@ -137,6 +137,36 @@ $(SWEEP_LOGS)/%.log: FORCE | netlists layout
 
 FORCE:
 
+# POWER AT THE CORNERS AND CROSSINGS
+# The short receive deck runs a one and a zero over two whole periods, with
+# the trim and bank code that it finds itself, and prints the average power.
+POWER_LOG := doc/runs/power-crossings.txt
+POWER_CORNERS := tt_1p20V_25C ss_1p08V_105C ss_1p08V_m40C ff_1p32V_m40C \
+  ss_1p32V_m40C ff_1p08V_105C ff_1p32V_105C ss_1p08V_105C_rcbcs ff_1p32V_m40C_rcwcs
+
+.PHONY: power-crossings
+power-crossings: netlists layout
+	@for corner in $(POWER_CORNERS); do \
+	  signoff sim sweeps/sweeps.toml receive_short --corner $$corner --at whole=1 \
+	    --out build/work/power-$$corner > build/work/power-$$corner.log 2>&1 & \
+	done; wait; \
+	{ echo "make power-crossings at commit $$(git rev-parse --short HEAD), short receive deck, one and zero, transistors with the core extracted"; \
+	  for corner in $(POWER_CORNERS); do \
+	    echo "$$corner: $$(grep -o '\(power_mw\|bits_correct\|trim_code\)=[^,]*' build/work/power-$$corner.log | tr '\n' ' ')"; \
+	  done; } | tee $(POWER_LOG)
+
+# EN DROP
+# A 5 ns en drop inside the first quench window, with a one in every
+# period: data must stay low while ready is low.
+EN_DROP_LOG := doc/runs/en-drop.txt
+
+.PHONY: en-drop
+en-drop: netlists layout
+	@{ echo "make en-drop at commit $$(git rev-parse --short HEAD), tt_1p20V_25C, transistors with the core extracted"; \
+	  if signoff sim sweeps/wakeup.toml en_drop --corner tt_1p20V_25C --out build/work/en-drop > build/work/en-drop.log 2>&1; then \
+	    grep -o '\(data_low_ready_mv\|ready_again_ns\|data_again_ns\|trim_code\|bank_code\)=[^,]*' build/work/en-drop.log; \
+	  else echo "run failed, see build/work/en-drop.log"; fi; } | tee $(EN_DROP_LOG)
+
 # EXTRACTION VIEWS
 # The core alone on its coils at code 32, pair off, in the folded view that
 # the benches simulate and in Magic's flat view of lone fingers.
@@ -153,3 +183,36 @@ extraction-views: layout
 
 clean:
 	rm -rf build
+
+# MODEL AGAINST TRANSISTORS
+# A model fit, a 32-bit zero run and an 8-bit run at the model's sensitivity
+# input, each corner in a folder of its own, so make -j 4 runs both corners
+# at once. The sensitivity run takes its input from the fit at its corner.
+# Runs are recorded with their CPU time, failures too, and the reports are
+# written by meas/zero_run.py.
+MODEL_CHECK_CORNERS := ff_1p32V_m40C ss_1p08V_105C
+MODEL_CHECK_LOGS := build/work/model-check-logs
+MODEL_CHECK_TIME := /usr/bin/time -a -f "exit: %x\nuser_seconds: %U\nsystem_seconds: %S\nwall_seconds: %e"
+
+.PHONY: model-zeros model-sensitivity
+
+model-zeros: $(MODEL_CHECK_CORNERS:%=$(MODEL_CHECK_LOGS)/fit-%.log) $(MODEL_CHECK_CORNERS:%=$(MODEL_CHECK_LOGS)/zeros-%.log)
+	$(PYTHON) meas/zero_run.py report zeros $(MODEL_CHECK_CORNERS)
+
+model-sensitivity: $(MODEL_CHECK_CORNERS:%=$(MODEL_CHECK_LOGS)/sensitivity-%.log)
+	$(PYTHON) meas/zero_run.py report sensitivity $(MODEL_CHECK_CORNERS)
+
+$(MODEL_CHECK_LOGS)/fit-%.log: FORCE | netlists layout
+	mkdir -p $(MODEL_CHECK_LOGS)
+	command="signoff sim signoff/rebeq.toml model --corner $* --out build/work/model-fit-$*"; \
+	echo "command: $$command" > $@; $(MODEL_CHECK_TIME) -o $@ $$command >> $@ 2>&1 || true
+
+$(MODEL_CHECK_LOGS)/zeros-%.log: FORCE | netlists layout
+	mkdir -p $(MODEL_CHECK_LOGS)
+	command="signoff sim sweeps/model_check.toml zero_run --corner $* --out build/work/model-zeros-$*"; \
+	echo "command: $$command" > $@; $(MODEL_CHECK_TIME) -o $@ $$command >> $@ 2>&1 || true
+
+$(MODEL_CHECK_LOGS)/sensitivity-%.log: $(MODEL_CHECK_LOGS)/fit-%.log
+	peak=$$($(PYTHON) meas/zero_run.py peak $*) || { echo "command: none, the fit at $* gave no sensitivity" > $@; exit 0; }; \
+	command="signoff sim sweeps/model_check.toml sensitivity_run --corner $* --at peak=$$peak --out build/work/model-sensitivity-$*"; \
+	echo "command: $$command" > $@; $(MODEL_CHECK_TIME) -o $@ $$command >> $@ 2>&1 || true

@@ -1,10 +1,14 @@
-* Rebeq out-of-band interferer: a one and a zero under a CW tone at 2.4 GHz, then at 5.8 GHz
+* Rebeq out-of-band interferer: a one and a zero under a CW tone at 2.4, 5.2 and 5.8 GHz in turn
 
 .include spice/rebeq.spice
 
-.param code=32 nsig=0
+.param code=32 trim=5 nsig=0 kick=0
 .param f0=3.993e9 tsig=0.966n apk=5.6m tnoise=50p
-.param ftone=2.4e9 atone=200m tramp=4n
+.param ftone=2.4e9 atone=200m tramp=4n search=0
+* tone, in GHz, runs that single tone in place of the three (the interferer
+* sweep sets it with --at)
+.param tone=0
+.csparam tone={tone}
 
 * STIMULUS SETTINGS
 * Each transient sends a one at tedge and a zero one period later, and stops
@@ -17,7 +21,7 @@
 * SUPPLY WITH RIPPLE
 * 30 mV pp square at 31.2 MHz behind 0.25 ohm, as in the receive bench.
 vdc vsup0 0 {vdd}
-vrip vsup vsup0 pulse(-15m 15m {rdelay} 0.5n 0.5n 15.5256n {tripple})
+vrip vsup vsup0 pulse({-15m*(1 - search)} {15m*(1 - search)} {rdelay} 0.5n 0.5n 15.5256n {tripple})
 rsup vsup vddm 0.25
 vmeas vddm vdd 0
 
@@ -32,6 +36,11 @@ vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vt0 r0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}
+vt1 r1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2 r2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vt3 r3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+vt4 r4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
 
 * RF SOURCE
 * EMF behind 50 ohm: the pulse is 2.8 mV peak and the tone -10 dBm (100 mV
@@ -39,107 +48,71 @@ vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 * so that its switch-on puts no energy near the carrier.
 .param t1={tedge + 3n}
 bpulse emf 0 v={apk*sin(6.2831853*f0*time)*exp(-(time-t1)**2/(2*tsig**2))
-+ + atone*0.5*(1 - cos(3.1415927*min(1, time/tramp)))*sin(6.2831853*ftone*time)}
-* Seeded white noise, sized from .noise below, starts 2 ns before the zero's
++ + (1 - search)*atone*0.5*(1 - cos(3.1415927*min(1, time/tramp)))*sin(6.2831853*ftone*time)
++ + kick*sin(6.2831853*f0*time)*exp(-(time-tedge+0.5n)**2/(2*0.09e-18))}
+* Seeded white noise, sized from .noise, starts 2 ns before the zero's
 * edge. Earlier noise only adds time steps, since the one is set by its pulse.
 vnoise emf2 emf dc 0 trrandom(2 {tnoise} {tzero - 2n} {nsig} 0)
 vac emf3 emf2 dc 0 ac 1
 rsrc emf3 rf_in 50
 
 * RECEIVER
-xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 data rebeq_chain
+xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 r0 r1 r2 r3 r4
++ data en bias_ok rebeq_chain
 
 .control
 option reltol=1e-4
 
-* BANK CODE BY AC RESONANCE
-let flo_keep = 0
-let fhi_keep = 0
-let best = 0
-let fbest = 0
-let sigma = 0
-let lo = 0
-let hi = 63
-let steps = 0
-while hi - lo > 1
-  let mid = floor((lo + hi)/2)
-  alterparam code = $&mid
-  reset
-  ac lin 161 3.2G 4.8G
-  let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
-  meas ac fres max_at tank_ac
-  if fres <= 3.993e9
-    let lo = mid
-  else
-    let hi = mid
-  end
-  let steps = steps + 1
-  if steps > 8
-    break
-  end
-end
-alterparam code = $&lo
-reset
-ac lin 321 3.2G 4.8G
-let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
-meas ac flo max_at tank_ac
-let flo_keep = flo
-alterparam code = $&hi
-reset
-ac lin 321 3.2G 4.8G
-let tank_ac = mag(v(xdut.tp) - v(xdut.tn))
-meas ac fhi max_at tank_ac
-let fhi_keep = fhi
-let best = lo
-let fbest = flo_keep
-if abs(fhi_keep - 3.993e9) < abs(flo_keep - 3.993e9)
-  let best = hi
-  let fbest = fhi_keep
-end
-let fres_mhz = fbest/1e6
-echo "bank_code = $&best"
-echo "resonance_mhz = $&fres_mhz"
-
-* INPUT-REFERRED NOISE
-alterparam code = $&best
-reset
-* The density is averaged from the spectrum, because ngspice's own total
-* came out nan at the slow cold corner, where the gate-noise share of the
-* S2D's reference device passes through zero near 3.9 GHz.
-noise v(xdut.tp, xdut.tn) vac lin 41 3.5G 4.5G
-setplot previous
-let density = sqrt(mean(inoise_spectrum^2))
-let sigma = density*sqrt(1/(2*tnoise))
-let en_nv = density*1e9
-echo "input_noise_nv = $&en_nv"
-setplot const
-if sigma > 0
-else
-  echo "error: no input noise from .noise"
-  quit 1
-end
+* CODE, TRIM AND NOISE
+* The searches run with search set, which turns the tone and the ripple off.
+* With the tone on, its envelope read as the start of the kicked zero and the
+* trim came out 13 codes above the receive bench's at tt_1p20V_25C, where zeros
+* then grew to ones. The trim search's clock edge at 3 ns would also put a
+* ripple edge inside its growth window.
+alterparam search = 1
+set tank_p = xdut.tp
+set tank_n = xdut.tn
+set strobe_node = xdut.strobe
+set clock_node = clk
+set edge_time = 10n
+.include benches/search/bank_code.ctl
+.include benches/search/trim.ctl
+.include benches/search/noise.ctl
+alterparam search = 0
 
 * ONE TRANSIENT A TONE
-* The 5.8 GHz tone needs a 10 ps step limit, since 20 ps reads its detector
-* level about a fifth low. Counts are kept in shell variables because each
-* transient's plot is destroyed before the next.
-let tones = vector(2)
+* Tones above 4 GHz need a 10 ps step limit, since 20 ps reads the 5.8 GHz
+* zero's detector level about a fifth low. 10 ps still reads the 5.2 GHz zero
+* a tenth below a 5 ps run at tt_1p20V_25C (8.2 against 9.0 mV, about 0.35
+* offset sigma), so a margin within half a sigma of its goal should be rerun
+* at 5 ps. Counts are kept in shell variables because each transient's plot
+* is destroyed before the next.
+let tones = vector(3)
 let tones[0] = 2.4e9
-let tones[1] = 5.8e9
-let limits = vector(2)
-let limits[0] = 20e-12
-let limits[1] = 10e-12
+let tones[1] = 5.2e9
+let tones[2] = 5.8e9
+let tone_count = 3
+if tone > 0
+  let tones[0] = tone*1e9
+  let tone_count = 1
+end
+set tone_count = "$&tone_count"
 set zero_worst = -1e9
+set one_least = 1e9
 set correct = 0
 set sent = 0
 set measured = 0
+set heard = 0
 set j = 0
-while $j < 2
+while $j < $tone_count
   let ftone_now = tones[$j]
-  let limit = limits[$j]
-  let mhz = ftone_now/1e6
+  let limit = 20e-12
+  if ftone_now > 4e9
+    let limit = 10e-12
+  end
+  let mhz = floor(ftone_now/1e6 + 0.5)
   alterparam ftone = $&ftone_now
-  alterparam nsig = $&sigma
+  alterparam nsig = $&noise_sigma
   reset
   save v(xdut.det_p) v(xdut.det_n) v(xdut.tp) v(xdut.tn) v(xdut.strobe) v(xdut.decision) v(data) v(vddm)
   let stop = tedge + period + tread
@@ -193,6 +166,11 @@ while $j < 2
       set correct = "$&count"
     end
     let level_mv = level*1e3
+    let count = $heard + 1
+    set heard = "$&count"
+    if level_mv < $one_least
+      set one_least = "$&level_mv"
+    end
     echo "tone{$tag}_one_mv = $&level_mv"
     echo "tone{$tag}_one_received = $&received"
   end
@@ -241,13 +219,14 @@ while $j < 2
 end
 
 * FIGURES
-* The zero's level is printed only when both zeros were read.
+* The levels are printed only when every bit was read.
 echo "bits_sent = $sent"
 echo "bits_correct = $correct"
-if $measured = 2
+if $measured = $tone_count & $heard = $tone_count
   echo "zero_detector_mv = $zero_worst"
+  echo "one_detector_mv = $one_least"
 else
-  echo "ERROR: $measured of 2 zeros read, no zero_detector_mv"
+  echo "ERROR: $heard ones and $measured zeros of $tone_count read, no zero_detector_mv"
 end
 .endc
 .end

@@ -4,10 +4,10 @@
 
 * SUPPLY, ENABLE AND CLOCK
 * The supply ramps up from zero over 100 ns. Once the receiver runs, it
-* browns out to 0.5 V for 100 ns from 500 ns. en follows the supply, and
+* browns out to 0.5 V for 100 ns from 700 ns. en follows the supply, and
 * clk runs at 10 MHz throughout, so only the sequencer's reset can hold
 * clk_q back while the bias starts.
-vsup vsup 0 pwl(0 0 100n {vdd} 500n {vdd} 510n 0.5 610n 0.5 660n {vdd})
+vsup vsup 0 pwl(0 0 100n {vdd} 700n {vdd} 710n 0.5 810n 0.5 860n {vdd})
 rsup vsup vdd 0.25
 vbias vdd vdd_bias 0
 ren vdd en 1k
@@ -28,21 +28,22 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
 save i(vbias) v(xdut.clk_q) v(xdut.bias_ok) v(vdd)
-tran 0.2n 1200n
+tran 0.2n 1050n
 let iref = i(vbias)
 wrdata powerup.dat iref v(vdd) v(xdut.clk_q) v(xdut.bias_ok)
 
 * SETTLED BIAS AT THE FIRST CLK_Q PULSE
-* The bias branch is read against its value late in the run. Once clk_q
-* runs, the windows load it, so the settling time is its last rise through
-* 95% before each first pulse, and a branch still short of 95% there fails
-* the measurement.
-meas tran ifinal find iref at=1190n
+* The bias branch is read against its value before the first window. Once
+* clk_q runs, the windows load it, so after power-up the settling time is its last
+* rise through 95% before the first pulse, and a branch still short of 95%
+* there fails the measurement. After the brown-out it is the first rise
+* through 95%, so a pulse that comes too early gives a negative margin.
+meas tran ifinal find iref at=400n
 let band = 0.95*ifinal
 meas tran release1 when v(xdut.clk_q)=0.6 rise=1 from=0
-meas tran release2 when v(xdut.clk_q)=0.6 rise=1 from=510n
+meas tran release2 when v(xdut.clk_q)=0.6 rise=1 from=710n
 meas tran settle1 when iref=band rise=last from=0 to=release1
-meas tran settle2 when iref=band rise=last from=510n to=release2
+meas tran settle2 when iref=band rise=1 from=710n
 meas tran biasok1 when v(xdut.bias_ok)=0.6 rise=1 from=0
 
 let powerup_margin_ns = (release1 - settle1)*1e9

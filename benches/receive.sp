@@ -2,13 +2,13 @@
 
 .include spice/rebeq.spice
 
-.param code=32 trim=5 en0=0 nsig=0 kick=0 tedge=0
+.param code=32 trim=5 en0=0 nsig=0 kick=0 tedge=0 search=0
 .param f0=3.993e9 tsig=0.966n apk=10m tnoise=50p
 
 * SUPPLY WITH RIPPLE
-* 30 mV pp square at 31.2 MHz behind 0.25 ohm.
+* 30 mV pp square at 31.2 MHz behind 0.25 ohm, off while search is set.
 vdc vsup0 0 {vdd}
-vrip vsup vsup0 pulse(-15m 15m 0 0.5n 0.5n 15.5256n 32.0513n)
+vrip vsup vsup0 pulse({-15m*(1 - search)} {15m*(1 - search)} 0 0.5n 0.5n 15.5256n 32.0513n)
 rsup vsup vddm 0.25
 vmeas vddm vdd 0
 
@@ -58,8 +58,10 @@ set wr_vecnames
 option reltol=1e-4
 
 * CODE, TRIM AND NOISE
-* en0 holds the receiver enabled at the searches' operating point.
+* en0 holds the receiver enabled at the searches' operating point, and
+* search keeps ripple edges out of the trim search's growth window.
 alterparam en0=1
+alterparam search=1
 set tank_p = xdut.xsplit.xchain.tp
 set tank_n = xdut.xsplit.xchain.tn
 set strobe_node = xdut.xsplit.xchain.strobe
@@ -71,6 +73,7 @@ set edge_time = 0
 
 * TRANSIENT
 alterparam en0=0
+alterparam search=0
 reset
 save v(xdut.xsplit.xchain.tp) v(xdut.xsplit.xchain.tn) v(xdut.xsplit.xchain.det_p) v(xdut.xsplit.xchain.det_n) v(xdut.xsplit.xchain.strobe)
 + v(xdut.xsplit.xchain.clkq) v(xdut.xsplit.xchain.decision) v(data) v(vddm) i(vmeas)

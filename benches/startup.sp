@@ -50,5 +50,13 @@ if settle_ramp > settle_en
   let worst = settle_ramp
 end
 echo "settle_ns = $&worst"
+
+* BIAS-GOOD AFTER EN
+* The sequencer counts clk edges from bias_ok, so it must come before the
+* clk edge that follows en to give the first window 400 ns after en.
+let half = 0.5*v(vdd)[0]
+meas tran bias_ok_at when v(xdut.bias_ok)=$&half rise=1 from=50n to=290n
+let bias_ok_ns = (bias_ok_at - 50n)*1e9
+echo "bias_ok_ns = $&bias_ok_ns"
 .endc
 .end

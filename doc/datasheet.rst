@@ -46,13 +46,18 @@ Pins
      - 10 MHz, high for 25 ns (the quench on-window)
    * - code0 to code5
      - input
-     - bank code, frequency rises with the code
+     - bank code, frequency rises with the code, taken in the low phase of ``clk``
+   * - trim0 to trim4
+     - input
+     - regeneration trim, the tail's plateau rises with the code, taken in
+       the low phase of ``clk``
    * - data
      - output
-     - received bit, updated on the falling edge of ``clk``, low while en is low
+     - received bit, updated on the falling edge of ``clk``, low until the
+       sequencer releases the quench
    * - ready
      - output
-     - high once the sequencer has released the quench and comparator clock
+     - high from the falling edge of ``clk`` that registers the first bit
 
 The four coils (the input coil of 10 nH, the LNA drain coil and the two
 1.0 nH tank halves) are lumped models with a Q of 10 at 3.993 GHz and stay
@@ -118,19 +123,62 @@ Wake-up
 -------
 
 ``en`` enables the bias reference and every analog block at once through a
-kit buffer. The sequencer then counts rising edges of ``clk`` through a kit
-clock gate that is open only while ``en`` is high, so no flip-flop toggles
-in power-down. After the third rising edge it raises ``ready`` and opens a
-second kit clock gate (sg13g2_lgcp_1), whose latch lets the quench clock
-start with a whole high phase. With ``en`` raised at 0 and ``clk`` rising
-at 10, 110 and 210 ns, ``ready`` rises at 210 ns and the first quench pulse
-comes at 310 ns, so the first bit at 410 ns meets a reference that settled
-within 200 ns.
+kit buffer. The bias cell raises ``bias_ok`` once the reference carries
+about a third of its smallest current, which its start-up circuit brings
+about within 1.3 ns of ``en`` with the supply up. The reference then takes
+up to 140 ns to settle, and the count below gives it at least three
+periods. The sequencer counts rising edges of ``clk`` from
+``bias_ok``, through a kit clock gate that is open only while ``en`` is
+high, so no flip-flop toggles in power-down. After the third edge it
+releases the data register and opens a second kit clock gate
+(sg13g2_lgcp_1), whose latch lets the quench clock start with a whole high
+phase at the fourth edge. ``ready`` rises at the falling edge of that first
+quench pulse, where the data register takes the first decision.
+
+With ``en`` and ``clk`` rising together at 0 ns, the edges at 100, 200 and
+300 ns are counted, the first window opens at 400 ns, and its bit is on
+``data`` from the falling edge of ``clk`` at 425 ns, where ``ready`` rises.
+A host that samples ``data`` at every falling edge of ``clk`` while
+``ready`` is high reads that first bit at 525 ns, which is the falling
+edge after the one where ``ready`` rose, and each later bit one period on.
+
+The count, the release and ``ready`` are held clear while ``en`` or
+``bias_ok`` is low, so a power-up with ``en`` high, or a supply loss that
+stops the reference, starts the sequence again from the beginning, and no
+quench pulse comes before the bias has settled. ``data`` stays low until
+the release. A 100 ns brown-out to 0.5 V is not caught, because the
+reference keeps running at a tenth of its current there (see What stays
+open).
 
 When ``en`` falls, the bias and every block power down at once, and the
-counter and ``ready`` clear. A quench pulse in progress ends with ``clk`` at
-its normal width and no further pulse follows, so the analog blocks never
-see a runt.
+count, the release and ``ready`` clear. A quench pulse in progress ends
+with ``clk`` at its normal width and no further pulse follows, so the
+analog blocks never see a runt. The comparator's latch keeps its last
+decision across power-down, but the data register stays reset until the
+next release.
+
+Regeneration trim
+-----------------
+
+The tail's plateau current, and with it the zero's growth from the
+conductance crossing to the strobe, comes from a 5-bit current DAC in the
+quench cell: a base of 10 units and binary segments of 1 to 16 units, a
+unit being a quarter of the bias cell's 50 uA reference current. Code 5 is
+the plateau of the untrimmed design. The bank code and the trim pass
+through kit latches that are transparent while ``clk`` is low, so a change
+reaches the bank and the DAC only in the quench's low phase, and never
+inside a window.
+
+Choose the trim for each part, supply and temperature range as the benches
+do. Kick the tank with a small carrier burst (10 uV peak at the source,
+0.3 ns wide) 0.5 ns before a clock edge, with the bank code already set,
+and read the envelope's growth from its least value after the edge to the
+strobe. Growth rises with the code by 0.15 to 0.5 Np a code, so two or
+three trials, interpolated, find the two adjacent codes that bracket 3 Np,
+and the nearer of the two is kept. The window that reception needs is 2.5
+to 3.5 Np. The codes that the benches found are in the table below; the
+top codes are meant for the 3.494 GHz band, which is later work, and at
+1.08 V, 105 C the DAC's base source leaves saturation from code 26 on.
 
 Performance
 -----------

@@ -7,7 +7,11 @@ the plan added R10 to R12. Each row gives the failing case, its severity,
 the fix and the test or run that covers it. Runs marked *to come* have not
 been made yet; until they are, the fix rests on the runs that are named.
 R13 to R18 come from a review of the first landed design, and D1 to D3
-from the review of the new strobe, which changed the architecture.
+from the review of the new strobe, which changed the architecture. R19 to
+R27 come from a review of the specification as built, and T1 to T7 from
+the review of the regeneration trim and the wake-up repairs, which changed
+the architecture again. R28 to R33 concern the second band and the on-chip
+calibration, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +208,8 @@ from the review of the new strobe, which changed the architecture.
      - With strobe times that hold over corners, the growth rates still
        span about 5 to 1, so no RC strobe meets the 2 to 4 Np window.
      - high
-     - None yet. The row strobe_growth_low stays pending with three
-       recorded attempts.
+     - Superseded by the trim (R19). The three recorded attempts stay in
+       doc/attempts.
      - Growth bench.
    * - D3
      - With en low the comparator output floats and the strobe sits high,
@@ -214,3 +218,154 @@ from the review of the new strobe, which changed the architecture.
      - The first strobe inverter is a NAND with en.
      - The powerdown bench, whose receiver draws no extra current with the
        strobe low.
+   * - R19
+     - The regeneration is open loop over PVT. A kicked zero grew 1.18 Np
+       to the strobe at ss_1p08V_105C and 3.59 Np at ff_1p32V_m40C, so the
+       slow corners lost sensitivity and the fast corner's BER floored on
+       noise-started zeros.
+     - high
+     - The ramp's plateau current is a 5-bit DAC with its code on the pins
+       trim0 to trim4 (10 units plus binary segments of 1 to 16 units of
+       ib/4). Every deck that runs the oscillator finds its trim with the
+       shared search of benches/search, which interpolates the kicked
+       zero's growth between codes until two adjacent codes bracket 3 Np.
+       The codes are held by kit latches in the sequencer.
+     - Growth bench at every corner, at ff 105 C at both supply ends and at
+       ss 1.32 V -40 C, with the rows strobe_growth_low and
+       strobe_growth_high (2.5 to 3.5 Np), strobe_growth_fast_hot and
+       strobe_growth_slow_cold_high_supply. The trim DAC bench with the rows
+       trim_monotonic and trim_dac_headroom. The model rows
+       model_sensitivity and model_ber_floor. The zero-run and
+       sensitivity-run comparisons against the model (doc/runs,
+       model-zeros and model-sensitivity).
+   * - R20
+     - The extraction view decides the band: the core alone on its coils
+       at code 32, pair off, tt, resonates at 3.810 GHz in Magic's flat view
+       of lone fingers and at 4.218 GHz in the folded view.
+     - medium
+     - The benches keep the folded view, which the kit's MOS model expects
+       for a multi-finger device. The datasheet states it with the shift.
+     - make extraction-views (doc/runs, extraction-views).
+   * - R21
+     - The leaf cells were grids of symbols joined by labels, so no pair,
+       mirror or latch could be seen.
+     - medium
+     - All seven cells are drawn as circuits with wires, the supplies at
+       top and bottom and the halves mirrored.
+     - make schematic-compare and doc/runs, schematic-redraw, device by
+       device with netgen and a sorted instance diff.
+   * - R22
+     - The strobe fired at every wake-up before the bias ran, with clk_q
+       still low.
+     - medium
+     - The strobe's output gate is a NAND3 of the strobe comparator, clk_q
+       and a bias-good signal from the bias cell.
+     - The receive bench prints the highest strobe level before the first
+       clk_q pulse, held by the row strobe_wakeup.
+   * - R23
+     - No power-on reset, so with en high at power-up the count came up
+       random.
+     - medium-high
+     - The sequencer's count, release and ready are reset while en and
+       bias_ok are not both high. bias_ok is a NOR of en_b and a detector
+       that compares Iref/4 with a weak pull-up.
+     - The reset test runs with en high from time zero, on the RTL and the
+       gate-level netlist. The powerup bench ramps vdd with en high and clk
+       running (row powerup_release). A 100 ns brown-out to 0.5 V is not
+       caught, since the reference still runs there (row brownout_release,
+       pending, and T7).
+   * - R24
+     - An en drop inside a window let data take a random bit while ready
+       was low, and the model cleared its decision when en fell.
+     - medium-low
+     - The data register is reset by the sequencer's release. The model
+       keeps the latch's state across en as the circuit does and has a
+       data_en input.
+     - The Icarus bench checks that data stays low while ready is low,
+       also after a 5 ns en drop inside a window. make en-drop runs the
+       same drop at transistor level (doc/runs, en-drop).
+   * - R25
+     - ready rose one period before the first bit reached data.
+     - low-medium
+     - ready rises at the first clk_q fall, where the data register takes
+       the first decision, so a host sampling every clk fall while ready is
+       high reads the first bit first. The datasheet gives the clk fall.
+     - The Icarus bench samples data at every clk fall while ready is
+       high.
+   * - R26
+     - The bank code reached the decoder unregistered.
+     - low
+     - Code and trim pass through kit latches that are transparent while
+       the en-gated clk is low, so a change reaches the bank and the DAC
+       only in the low phase. A flip-flop would do the same, but the
+       benches search the code by AC at a DC operating point, where only a
+       latch passes the pins.
+     - An Icarus case changes code and trim across a window with skewed
+       bits.
+   * - R27
+     - A -10 dBm tone at 5.2 GHz lifted a zero to 3.4 offset sigma below
+       the trip at tt_1p20V_25C and 3.2 sigma at ff_1p32V_m40C.
+     - medium
+     - See the interferer bench's rows and the sweep record.
+     - Interferer bench at 2.4, 5.2 and 5.8 GHz at every corner. make
+       sweep-interferer from 4.6 to 6 GHz at tt_1p20V_25C and
+       ff_1p32V_m40C (doc/runs, sweep-interferer).
+   * - R28 to R33
+     - Second band and on-chip calibration: channel 1's gain, range, trim
+       range and headroom, the power-down budget with calibration, the
+       calibration's modes and time, and CI time with both.
+     - high to medium
+     - Later work, not built here. The trim's top codes are meant for
+       channel 1, whose tail headroom at ss_1p08V_105C is R30.
+     - None yet.
+   * - T1
+     - The DAC compresses at 1.08 V, 105 C: with 1u/1u units at ib/8 its
+       sources left saturation at code 31 by 152 mV.
+     - high
+     - Units of 8u/1u at ib/4, so their Vsg drops, a tail master of
+       12u/0.5u with a 3u footer and a pre-bias bank of 96u, and a
+       34 um MIM that keeps the ramp's time. The sources still leave
+       saturation at code 31 at ss_1p08V_105C, where vtail reaches 0.9 V.
+       The codes that channel 2 uses there stay in saturation.
+     - Trim DAC bench at every corner, rows trim_monotonic and
+       trim_dac_headroom (pending at the slow hot corner).
+   * - T2
+     - The bias-good detector's Iref/16 sink against its weak pull-up can
+       stay low for good at 1.32 V, -40 C.
+     - high
+     - The sink is Iref/4, so bias_ok trips near a third of the least
+       reference current.
+     - The growth bench at ss 1.32 V -40 C (it strobes only with bias_ok
+       high) and the powerup bench.
+   * - T3
+     - A bias_ok later than the clk edge at 100 ns moves the first window
+       to 500 ns and loses the first bit.
+     - high
+     - bias_ok rises at about a third of the reference current, well before
+       the reference settles.
+     - The receive bench at every corner receives the first bit at 400 ns,
+       and the powerup bench prints the bias_ok time.
+   * - T4
+     - A trim search on the whole receiver cannot pass the sequencer from
+       a DC operating point.
+     - medium
+     - The receive deck holds the sequencer's release stage set at the
+       search's operating point by an initial condition on the kit
+       flip-flop, which the RTL instantiates by name.
+     - The receive bench fails if clk_q does not toggle in a search trial.
+   * - T5
+     - The pre-bias is 1/5.6 to 1/6.8 of the plateau, not 1/9, and near
+       critical at the top codes at the fast corner.
+     - low
+     - None. The fast corners choose low codes.
+     - The receive bench's quench_decay row at the chosen code.
+   * - T6
+     - The code and trim latches add about 0.4 uA in power-down.
+     - low
+     - Accepted within the 5 uA limit.
+     - The powerdown bench, every branch printed.
+   * - T7
+     - No real supply-dip reset: the detector's trip falls with vdd.
+     - low
+     - Open. A supply-referenced detector is needed.
+     - The powerup bench's brown-out case, row brownout_release.

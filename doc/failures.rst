@@ -276,6 +276,60 @@ Strobe high in power-down
    and the strobe sat at vdd. The first inverter became a NAND with en, so
    the latch clock is low in power-down and rises only on a strobe.
 
+Regeneration trim
+-----------------
+
+Bias-good held low at the slow cold corner
+   The first bias-good detector sank Iref/16 against a 0.5u/10u PMOS
+   pull-up. At ss, 1.32 V, -40 C the pull-up carries more than the sink, so
+   bias_ok never rose, the strobe gate stayed shut and the growth bench's
+   trim search found no strobe. The sink became Iref/4 (1u/1u), which pulls
+   the detector node to 14 to 35 mV at six corners and crossings.
+
+Trim DAC out of saturation at the slow hot corner
+   With 1u/1u units of ib/8 the DAC's sources needed about 0.8 V of Vsg,
+   and at code 31 the ramp node reached 0.83 V at ss_1p08V_105C. The
+   sources sat 152 mV inside triode there, and the steps near the top fell
+   to a quarter of the mean. The units became 8u/1u at ib/4, with the tail
+   master, its footer and the pre-bias bank doubled so the tail current
+   per code stays the same. Code 31 still leaves the sources 64 mV short
+   at ss_1p08V_105C, because the ramp node, the tail master's Vgs, reaches
+   0.9 V there. The base source keeps 62 mV at code 20 and goes negative from code 26 there, and the codes that channel 2 uses at that corner are 10 to 15.
+
+Ramp too fast with the doubled DAC
+   Doubling the DAC current and the ramp MIM together left the tail's own
+   gate, about 0.8 pF, undoubled, so the ramp sped up. The bench's search
+   then picked codes two lower at tt_1p20V_25C and ff_1p32V_m40C, close to
+   the bottom of the range. The MIM grew to 34 um, which gives back the
+   earlier codes (5, 11, 9 and 3 at the four corners).
+
+Search through the sequencer
+   The receive bench finds its trim on the whole receiver, whose
+   sequencer's release stage is bistable at a DC operating point. A
+   .nodeset on its output did not hold, and the first search runs had no
+   clk_q pulse. The RTL now instantiates that stage as a kit flip-flop by
+   name, and the deck sets its internal node by .ic, which ngspice holds
+   while it solves the transient's operating point.
+
+Trial files overwritten
+   A search loop wrote ``growth_$&idx.dat``, which ngspice does not expand
+   inside a word, so every trial wrote one file. Braces
+   (``growth_{$&idx}.dat``) expand it.
+
+Symbol pins not updated
+   xschem's make_symbol leaves an existing symbol alone, and the netlist
+   takes the subcircuit's pin list from the symbol, so the quench cell
+   kept its old seven pins and xschem exited 10. The symbol is removed
+   before make_symbol when pins change.
+
+Brown-out not caught
+   A 100 ns dip of the supply to 0.5 V with en high leaves the reference
+   running at about a tenth of its current, and the bias-good detector's
+   pull-up is too weak to tell at 0.5 V. The sequencer is not reset, and a
+   clk_q pulse comes before the bias settles again. A detector referred to
+   the supply is needed. The powerup bench keeps the case as the row
+   brownout_release, which is pending.
+
 Interferer
 ----------
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Fit the real-number model to block simulations at one corner, then run it."""
+import cmath
 import math
 import os
 import re
@@ -23,6 +24,9 @@ BINDING_MV = 5.0  # the specification's receive level, peak at the matched input
 BER_TARGET = 1e-3
 LEVELS_DBM = [-110.0 + 2.5 * step for step in range(29)]
 BITS_PER_LEVEL = 2000
+KICK_RISE_NS = 5.0  # clk starts to rise here in growth.sp's kicked run
+PULSE_AFTER_RISE_NS = 3.0  # the benches centre a one this long after clk starts to rise
+WEAK_EMF_V = {"10u": 10e-6, "250u": 250e-6, "500u": 500e-6, "1m": 1e-3}  # growth.sp's weak ones
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
@@ -131,6 +135,25 @@ def fit_detector(amplitudes_v, levels_v):
     return 1.0 / slope, saturation
 
 
+# DETECTOR LAG
+# An envelope growing at r per ns drives the square law at 2r, and a
+# detector with one pole of tau reads it 1 + 2 r tau low, ahead of its
+# saturation. The levels read at 200 mV on envelopes growing at 0.5 and
+# 1 Np/ns give tau through the origin.
+GROWTH_RATES = {"05": 0.5, "10": 1.0}
+GROWTH_END_V = 0.2
+
+
+def fit_detector_lag(levels_v, rates_per_ns, det_k, det_sat, amplitude_v=GROWTH_END_V):
+    square = det_k * amplitude_v ** 2
+    if len(levels_v) < 2 or any(not 0.0 < level < det_sat for level in levels_v):
+        raise CharacteriseError("the detector's lag needs two levels on growing envelopes below saturation")
+    points = [(2.0 * rate, square * (1.0 - level / det_sat) / level - 1.0)
+              for level, rate in zip(levels_v, rates_per_ns)]
+    tau = sum(x * y for x, y in points) / sum(x * x for x, _ in points)
+    return max(0.0, tau)
+
+
 def crossing(time, wave, level, after):
     for index in range(len(time) - 1):
         if time[index] >= after and wave[index] < level <= wave[index + 1]:
@@ -164,6 +187,45 @@ def fit_damping(frequency, drive_r, drive_i, tank_r, tank_i, share=0.5):
     if lowest <= 0.0:
         raise CharacteriseError("the pre-bias tank is not damped")
     return 1e9 * (centre - b / (2.0 * c)) / (2.0 * math.pi), 1e9 * math.sqrt(lowest / c)
+
+
+# LNA RESONANCE
+# Near its peak the LNA drain is a single resonator behind the input's own
+# delay, H = H0 exp(-j w d) / (f - p) with p = f_l + j b_l its pole. 1/|H|^2
+# is a parabola in f that gives the pole whatever the delay, and the group
+# delay at the carrier beyond the pole's own gives d, for the pulse's
+# arrival. The envelope sees a pole of 2 pi b_l at f_l - f about the carrier.
+def fit_lna(frequency, drive_r, drive_i, share=0.5, carrier=CARRIER):
+    response = [complex(real, imag) for real, imag in zip(drive_r, drive_i)]
+    if any(value == 0 for value in response):
+        raise CharacteriseError("the pre-bias sweep has no LNA response at some frequency")
+    top = max(range(len(response)), key=lambda index: abs(response[index]))
+    if top in (0, len(response) - 1):
+        raise CharacteriseError("the LNA's peak lies at the end of the sweep")
+    points = [(1e-9 * f, 1.0 / abs(value) ** 2) for f, value in zip(frequency, response)
+              if abs(value) >= share * abs(response[top])]
+    if len(points) < 5:
+        raise CharacteriseError("too few points across the LNA's peak")
+    centre = sum(x for x, _ in points) / len(points)
+    a, b, c = fit_parabola([(x - centre, y) for x, y in points])
+    if c <= 0.0:
+        raise CharacteriseError("the LNA's response has no peak")
+    peak = centre - b / (2.0 * c)
+    half_square = a / c - (b / (2.0 * c)) ** 2
+    if half_square <= 0.0:
+        raise CharacteriseError("the LNA's resonance is not damped")
+    half = math.sqrt(half_square)
+    worst = max(abs(c * ((x - peak) ** 2 + half_square) / y - 1.0) for x, y in points)
+    if worst > 0.2:
+        raise CharacteriseError("the LNA is not a single resonator (worst error %.2f)" % worst)
+
+    # group delay at the carrier, measured and of the pole, in ns
+    index = min(range(1, len(frequency) - 1), key=lambda k: abs(frequency[k] - carrier))
+    turn = cmath.phase(response[index + 1] / response[index - 1])
+    measured = -turn / (2.0 * math.pi * 1e-9 * (frequency[index + 1] - frequency[index - 1]))
+    width, detune = 2.0 * math.pi * half, 2.0 * math.pi * (1e-9 * frequency[index] - peak)
+    own = width / (width ** 2 + detune ** 2)
+    return 1e9 * peak, 1e9 * half, measured - own
 
 
 def fit_parabola(points):
@@ -302,6 +364,32 @@ def bench_growth(path):
         raise CharacteriseError("growth of the kick: %s" % error)
 
 
+# COMPRESSION AT THE STROBE
+# The model limits the linear envelope V as V / sqrt(1 + (V/L)^2), so
+# 1/c^2 - 1 = (V/L)^2 for a one compressed by c. The weakest pulse is the
+# linear reference, and the others give a line through the origin in V^2.
+def fit_compression(emfs, envelopes):
+    pairs = sorted(zip(emfs, envelopes))
+    if len(pairs) < 3 or any(emf <= 0.0 or envelope <= 0.0 for emf, envelope in pairs):
+        raise CharacteriseError("the compression needs a reference and two positive ones")
+    reference_emf, reference = pairs[0]
+    points = []
+    for emf, envelope in pairs[1:]:
+        linear = reference * emf / reference_emf
+        points.append((linear ** 2, (linear / envelope) ** 2 - 1.0))
+    slope = sum(x * y for x, y in points) / sum(x * x for x, _ in points)
+    if slope <= 0.0:
+        raise CharacteriseError("the weak ones show no compression at the strobe")
+    return 1.0 / math.sqrt(slope)
+
+
+def clock_rise_offset_ns(time, clock, rise_ns):
+    edge = crossing(time, clock, 0.5 * max(clock), time[0])
+    if edge is None:
+        raise CharacteriseError("no clock edge in the kicked run")
+    return 1e9 * edge - rise_ns
+
+
 def fit_limit(time, tank, clock, after_ns):
     edge = crossing(time, clock, 0.5 * max(clock), time[0])
     if edge is None:
@@ -358,23 +446,33 @@ def rayleigh_quantile(sigma, share):
     return sigma * math.sqrt(-2.0 * math.log(1.0 - share))
 
 
-def detector_level_mv(amplitude_mv, parameters):
-    limited = amplitude_mv / math.sqrt(1.0 + (amplitude_mv / parameters["limit_mv"]) ** 2)
+def detector_level_mv(amplitude_mv, parameters, rate_per_ns=0.0):
+    compression = 1.0 + (amplitude_mv / parameters["limit_mv"]) ** 2
+    limited = amplitude_mv / math.sqrt(compression)
     square = 1e-3 * parameters["det_k_per_v"] * limited ** 2
+    if rate_per_ns > 0.0:
+        square /= 1.0 + 2.0 * parameters["det_tau_ns"] * rate_per_ns / compression
     return parameters["det_rest_mv"] + square / (1.0 + square / parameters["det_sat_mv"])
 
 
 # STATIONARY NOISE OF THE IDLING TANK
-# Each quadrature of the model's envelope settles at (s0 A)^2 S / 2 s_p,
-# which is also the variance of the differential tank voltage that .noise
-# integrates over the band.
+# Each quadrature of the model's envelope settles at (s0 A)^2 S / 2 s_p for
+# noise that reaches the tank white, and the LNA's pole g = w_l + j b_l
+# scales its own part by |g|^2 Re(1 / (s_p + g*)) / w_l. This is also the
+# variance of the differential tank voltage that .noise integrates over
+# the band.
 def stationary_noise_mv(parameters):
     lna_gain = 10.0 ** (parameters["lna_gain_db"] / 20.0)
-    density = parameters["lna_noise_nv"] ** 2 + (parameters["s2d_noise_nv"] / lna_gain) ** 2
     drive = lna_gain * parameters["s2d_ms"] / (2.0 * parameters["tank_pf"])
     damping = parameters["prebias_ms"] / (2.0 * parameters["tank_pf"])
     if damping <= 0.0:
         raise CharacteriseError("the idling tank is not damped")
+    if parameters["lna_bw_mhz"] <= 0.0:
+        raise CharacteriseError("the LNA's pole must be damped")
+    carrier, centre = 2.0 * math.pi * CARRIER * 1e-9, 2.0 * math.pi * parameters["lna_ghz"]
+    pole = complex(2e-3 * math.pi * parameters["lna_bw_mhz"], (carrier ** 2 - centre ** 2) / (2.0 * carrier))
+    share = abs(pole) ** 2 * (1.0 / (damping + pole.conjugate())).real / pole.real
+    density = share * parameters["lna_noise_nv"] ** 2 + (parameters["s2d_noise_nv"] / lna_gain) ** 2
     return math.sqrt(1e-3 * drive ** 2 * density / (2.0 * damping))
 
 
@@ -453,6 +551,9 @@ def prepare(folder):
     with open(os.path.join(folder, "setup.spice"), "w") as handle:
         for path in (header, netlist, cells, os.path.join(ROOT, "spice/rebeq.spice")):
             handle.write(".include %s\n" % path)
+    # the decks include the benches' shared searches by their project path
+    shutil.copytree(os.path.join(ROOT, "benches/search"), os.path.join(folder, "benches/search"),
+                    dirs_exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
         for name in OSDI:
@@ -481,18 +582,27 @@ def characterise(folder):
     amplitudes = [40, 80, 150, 250, 400, 700]
     levels = need(detector, ["det_level_a%d_mv" % amplitude for amplitude in amplitudes], "detector.sp")
     det_k, det_sat = fit_detector([1e-3 * a for a in amplitudes], [1e-3 * level for level in levels])
+    growing = need(detector, ["det_grow_%s_mv" % name for name in GROWTH_RATES], "detector.sp")
+    det_tau = fit_detector_lag([1e-3 * level for level in growing], list(GROWTH_RATES.values()), det_k, det_sat)
     comparator = figures(spice("comparator.sp", folder))
     det_rest, trip = need(comparator, ["det_rest_mv", "trip_mv"], "comparator.sp")
 
     # OSCILLATOR
     oscillator = figures(spice("growth.sp", folder, {"code": int(best)}))
-    prebias_noise, tank_noise_mv = need(oscillator, ["prebias_inoise", "prebias_tank_noise_mv"], "growth.sp")
-    bank_hz, damping = fit_damping(*read_columns(os.path.join(folder, "prebias.dat"), 5))
+    prebias_noise, tank_noise_mv, trim = need(oscillator, ["prebias_inoise", "prebias_tank_noise_mv", "trim_code"],
+                                               "growth.sp")
+    prebias = read_columns(os.path.join(folder, "prebias.dat"), 5)
+    bank_hz, damping = fit_damping(*prebias)
+    lna_hz, lna_half_hz, lna_delay_ns = fit_lna(*prebias[:3])
     kick = os.path.join(folder, "kick.dat")
     ramp = fit_ramp(*read_columns(kick, 4), damping_per_ns=1e-9 * damping)
     kicked = bench_growth(kick)
     time, tank, strobe, clock = read_columns(os.path.join(folder, "one.dat"), 4)
     limit = fit_limit(time, tank, clock, ramp["strobe_ns"] + 2.0)
+    time, tank, strobe, clock = read_columns(kick, 4)
+    pulse_ns = PULSE_AFTER_RISE_NS - clock_rise_offset_ns(time, clock, KICK_RISE_NS) + lna_delay_ns
+    weak = [bench_growth(os.path.join(folder, "weak_%s.dat" % name))["strobe_envelope_mv"] for name in WEAK_EMF_V]
+    compression_mv = fit_compression(list(WEAK_EMF_V.values()), weak)
 
     # NOISE
     # Referred to the matched input, half the source EMF. The total is taken
@@ -510,6 +620,8 @@ def characterise(folder):
         "lna_noise_nv": lna_noise_nv,
         "s2d_ms": s2d_ms,
         "s2d_noise_nv": s2d_noise_nv,
+        "lna_ghz": 1e-9 * lna_hz,
+        "lna_bw_mhz": 1e-6 * lna_half_hz,
         "tank_pf": 1e12 * capacitance,
         "tank_ms": 1e3 * conductance,
         "bank_ghz": 1e-9 * f0,
@@ -521,9 +633,11 @@ def characterise(folder):
         "ramp_tau_ns": ramp["tau_ns"],
         "excess_ms": 2.0 * capacitance * ramp["rate_np_per_ns"] * 1e9 * 1e3,
         "strobe_ns": ramp["strobe_ns"],
-        "limit_mv": 1e3 * limit,
+        "pulse_ns": pulse_ns,
+        "limit_mv": compression_mv,
         "det_k_per_v": det_k,
         "det_sat_mv": 1e3 * det_sat,
+        "det_tau_ns": det_tau,
         "det_rest_mv": det_rest,
         "threshold_mv": trip,
         "seed": int(os.environ.get("SIGNOFF_SEED") or 1),
@@ -540,6 +654,9 @@ def characterise(folder):
     result["crossing_ns"] = ramp["crossing_ns"]
     result["prebias_ghz"] = 1e-9 * bank_hz
     result["tail_current_ua"] = tail_ua
+    result["final_swing_mv"] = 1e3 * limit
+    result["lna_delay_ns"] = lna_delay_ns
+    result["trim_code"] = int(trim)
     return parameters, result
 
 
@@ -585,9 +702,9 @@ def main():
         parameters, result = characterise(folder)
         write_parameters(folder, parameters)
         found, rows = simulate_model(folder, parameters["bank_code"])
-        model_gain, threshold, zero_noise, model_growth = need(
-            found, ["model_gain_db", "model_threshold_linear_mv", "model_zero_noise_mv", "model_growth_np"],
-            "the model")
+        model_gain, threshold, zero_noise, model_growth, strobe_rate = need(
+            found, ["model_gain_db", "model_threshold_linear_mv", "model_zero_noise_mv", "model_growth_np",
+                    "model_strobe_rate_per_ns"], "the model")
 
         rates = []
         with open(os.path.join(folder, "ber.csv"), "w") as handle:
@@ -607,9 +724,9 @@ def main():
             sensitivity_dbm = sensitivity(LEVELS_DBM, rates)
         except CharacteriseError:
             sensitivity_dbm = None
-        zero_levels = [detector_level_mv(rayleigh_quantile(zero_noise, share), parameters)
+        zero_levels = [detector_level_mv(rayleigh_quantile(zero_noise, share), parameters, strobe_rate)
                        for share in (0.05, 0.5, 0.95)]
-        one_level = detector_level_mv(BINDING_MV * rows[0][2] / rows[0][1], parameters)
+        one_level = detector_level_mv(BINDING_MV * rows[0][2] / rows[0][1], parameters, strobe_rate)
         stationary_noise = stationary_noise_mv(parameters)
     except (CharacteriseError, OSError) as error:
         print("characterise: %s" % error, file=sys.stderr)
@@ -621,6 +738,9 @@ def main():
           "checked against %d simulated bits a level in ber.csv" % (2 * BITS_PER_LEVEL))
     for name, value in parameters.items():
         print("param_%s = %.6g" % (name, value))
+    print("trim_code = %d" % result["trim_code"])
+    print("final_swing_mv = %.4g" % result["final_swing_mv"])
+    print("lna_delay_ns = %.4f" % result["lna_delay_ns"])
     print("transistor_gain_db = %.4f" % result["transistor_gain_db"])
     print("model_gain_db = %.4f" % model_gain)
     print("gain_error_db = %.4f" % abs(model_gain - result["transistor_gain_db"]))
@@ -635,6 +755,7 @@ def main():
     print("tail_off_noise_nv = %.4f" % result["tail_off_noise_nv"])
     print("prebias_tank_noise_mv = %.4f" % result["prebias_tank_noise_mv"])
     print("model_prebias_noise_mv = %.4f" % stationary_noise)
+    print("strobe_rate_per_ns = %.4f" % strobe_rate)
     print("zero_noise_mv = %.4f" % zero_noise)
     print("threshold_linear_mv = %.4f" % threshold)
     print("zero_detector_p05_mv = %.4f" % zero_levels[0])
@@ -643,10 +764,12 @@ def main():
     print("one_detector_binding_mv = %.4f" % one_level)
     print("ber = %.4g" % ber)
     print("ber_binding = %.4g" % ber_binding)
+    print("one_gain_per_mv = %.6g" % (rows[0][2] / rows[0][1]))
     if sensitivity_dbm is None:
         print("sensitivity: the BER stays above %g at every level, lowest %.3g" % (BER_TARGET, min(rates)))
     else:
         print("sensitivity_dbm = %.3f" % sensitivity_dbm)
+        print("sensitivity_peak_mv = %.5g" % peak_mv(sensitivity_dbm))
     return 0
 
 

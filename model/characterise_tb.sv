@@ -13,6 +13,7 @@ module characterise_tb;
 `include "rebeq_params.svh"
   ) dut (
     .en(en),
+    .data_en(en),  // no sequencer here, so the data register leaves reset with the bias
     .clk(clk),
     .code(code),
     .rf_mv(rf_mv),
@@ -52,6 +53,7 @@ module characterise_tb;
 
     $display("model_gain_db = %.4f", 20.0 * $log10(dut.front_end_gain));
     $display("model_threshold_linear_mv = %.4f", dut.threshold_linear_mv());
+    $display("model_strobe_rate_per_ns = %.5f", dut.strobe_rate(1.0));
 
     // zero: noise alone
     bit_period(0.0, received);

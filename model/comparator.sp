@@ -8,7 +8,7 @@ Rebeq model characterisation: comparator trip point, no mismatch
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 1k
-xbias vdd 0 en iblna ibs2d ibquench ib bias
+xbias vdd 0 en iblna ibs2d ibquench ib bias_ok bias
 
 * DETECTOR AT REST AS SOURCE
 * The trip point is read at the comparator pins, with the series source

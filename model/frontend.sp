@@ -10,7 +10,7 @@ Rebeq model characterisation: LNA, tank and whole front end, oscillator quenched
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 1k
-xbias vdd 0 en iblna ibs2d ibquench ibdet bias
+xbias vdd 0 en iblna ibs2d ibquench ibdet bias_ok bias
 
 * SOURCE AND LNA
 * Vs is 1 V open circuit, so the matched input carries Vs/2.

@@ -6,7 +6,7 @@ Rebeq model characterisation: S2D transconductance into a shorted tank
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
 ren enin en 1k
-xbias vdd 0 en iblna ibs2d ibquench ibdet bias
+xbias vdd 0 en iblna ibs2d ibquench ibdet bias_ok bias
 
 * S2D
 * The input sits at vdd as the LNA drain does, and each output returns to

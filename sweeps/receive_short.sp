@@ -10,18 +10,19 @@
 * second clock edge to the next rising edge of the ripple, both in ns, so that
 * rphase sets the ripple seen by the zero of the default pattern. first and
 * second are the two bits.
-.param centre=3 rphase=0 first=1 second=0
+.param centre=3 rphase=0 first=1 second=0 whole=0 search=0
 .param pulse_ns={centre} ripple_ns={rphase}
 .param tedge=10n period=100n tripple=32.0513n
 .param tphase={tedge + period + ripple_ns*1n}
 .param rdelay={tphase - tripple*floor(tphase/tripple)}
 .csparam tedge={tedge} period={period} tripple={tripple} rdelay={rdelay}
-.csparam first={first} second={second}
+.csparam first={first} second={second} whole={whole}
 
 * SUPPLY WITH RIPPLE
-* 30 mV pp square at 31.2 MHz behind 0.25 ohm, as in the receive bench.
+* 30 mV pp square at 31.2 MHz behind 0.25 ohm, as in the receive bench, off
+* while search is set.
 vdc vsup0 0 {vdd}
-vrip vsup vsup0 pulse(-15m 15m {rdelay} 0.5n 0.5n 15.5256n {tripple})
+vrip vsup vsup0 pulse({-15m*(1 - search)} {15m*(1 - search)} {rdelay} 0.5n 0.5n 15.5256n {tripple})
 rsup vsup vddm 0.25
 vmeas vddm vdd 0
 
@@ -64,6 +65,9 @@ xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 r0 r1 
 option reltol=1e-4
 
 * CODE, TRIM AND NOISE
+* search keeps ripple edges out of the trim search's growth window, whose
+* clock edge moves the ripple's phase.
+alterparam search=1
 set tank_p = xdut.tp
 set tank_n = xdut.tn
 set strobe_node = xdut.strobe
@@ -72,11 +76,16 @@ set edge_time = 10n
 .include benches/search/bank_code.ctl
 .include benches/search/trim.ctl
 .include benches/search/noise.ctl
+alterparam search=0
 
 * TRANSIENT
 reset
-save v(xdut.det_p) v(xdut.det_n) v(xdut.strobe) v(xdut.decision) v(data) v(vddm)
+save v(xdut.det_p) v(xdut.det_n) v(xdut.strobe) v(xdut.decision) v(data) v(vddm) i(vmeas)
+* whole runs both periods to their end, for the average power
 let stop = tedge + period + 28n
+if whole > 0
+  let stop = tedge + 2*period
+end
 tran 10p $&stop 0 10p
 let vdet = v(xdut.det_p) - v(xdut.det_n)
 let half = 0.5*v(vddm)[0]
@@ -138,5 +147,16 @@ while k < 2
   let k = k + 1
 end
 echo "bits_correct = $&correct"
+
+* AVERAGE POWER
+* One and zero over two whole periods, 50% ones at 10 Mb/s.
+if whole > 0
+  let psup = v(vddm)*i(vmeas)
+  let power_from = tedge
+  let power_to = tedge + 2*period
+  meas tran power_avg avg psup from=$&power_from to=$&power_to
+  let power_mw = power_avg*1e3
+  echo "power_mw = $&power_mw"
+end
 .endc
 .end

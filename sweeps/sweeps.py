@@ -25,8 +25,13 @@ PATTERNS = ["00", "11"]
 MISMATCH_CORNER = "ff_1p32V_m40C"
 MISMATCH_SAMPLES = 5
 CROSSING_BENCHES = ["startup", "gain", "s11", "tuning", "growth", "detector", "offset"]
+TONE_CORNERS = ["tt_1p20V_25C", "ff_1p32V_m40C"]
+TONES_MHZ = list(range(4600, 6001, 200))
+# comparator trip point and offset sigma (mV) of the last whole run, commit 8221fb2 in the README
+TRIP_SIGMA = {"tt_1p20V_25C": (32.8, 2.31), "ff_1p32V_m40C": (33.2, 2.48)}
+TONE_MARGIN = 4
 SHORT_TARGETS = ["sweep-pulse", "sweep-ripple", "sweep-patterns"]
-TARGETS = SHORT_TARGETS + ["sweep-bank-mismatch", "sweep-tuning-step", "crossings"]
+TARGETS = SHORT_TARGETS + ["sweep-bank-mismatch", "sweep-tuning-step", "crossings", "sweep-interferer"]
 
 NUMBER = r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ROW = re.compile(r"^row (\w+), (not measured|met|missed|measured)( on the schematic)?: (.*)$")
@@ -53,6 +58,8 @@ def points(target):
         return ["step.%s" % corner for corner in CORNERS]
     if target == "crossings":
         return ["crossing.%s.%s" % (corner, bench) for corner in CROSSINGS for bench in CROSSING_BENCHES]
+    if target == "sweep-interferer":
+        return ["tone.%s.%d" % (corner, mhz) for corner in TONE_CORNERS for mhz in TONES_MHZ]
     raise SweepError("unknown target %s" % target)
 
 
@@ -84,6 +91,10 @@ def command(point, benches, schematic=False):
         # signoff takes no single sample, so --samples 0 runs the offset bench once with no mismatch
         samples = ["--samples", "0"] if bench == "offset" else []
         return sim + [bench, "--corner", fields[1]] + samples + ["-j", "1"] + tail
+    if len(fields) == 3 and kind == "tone":
+        if not re.fullmatch("[1-9][0-9]*", fields[2]):
+            raise SweepError("no such tone %s MHz" % fields[2])
+        return sim + ["interferer_tone", "--corner", fields[1], "--at", "tone=%g" % (int(fields[2]) / 1000)] + tail
     raise SweepError("no such point %s" % point)
 
 
@@ -370,6 +381,77 @@ def report_rows(target, results, drawn):
     return lines, counts["missed"] == 0 and counts["failed"] == 0
 
 
+# INTERFERER TONES
+
+def tone_entry(result):
+    """Zero and one detector levels (mV), bits right and margin in offset sigma of one tone point."""
+    corner = result["point"].split(".")[1]
+    if corner not in TRIP_SIGMA:
+        raise SweepError("%s: no trip point for %s" % (result["point"], corner))
+    sent, correct = figure(result, "bits_sent"), figure(result, "bits_correct")
+    if sent != 2 or correct not in (0, 1, 2):
+        raise SweepError("%s: %g of %g bits right is not a bit count of one tone" % (result["point"], correct, sent))
+    zero = figure(result, "zero_detector_mv")
+    trip, sigma = TRIP_SIGMA[corner]
+    return {"zero_mv": zero, "one_mv": figure(result, "one_detector_mv"), "bits": int(correct),
+            "margin": (trip - zero) / sigma}
+
+
+def least_margin(entries):
+    """The entry with the smallest margin, the first one on a tie, or None."""
+    found = None
+    for entry in entries:
+        if found is None or entry["margin"] < found["margin"]:
+            found = entry
+    return found
+
+
+def report_tones(target, results, drawn):
+    lines = ["# Interferer tone sweep", "", made_by(target, results), "",
+             "The interferer bench (benches/interferer.sp) runs a single -10 dBm CW tone at the matched input, "
+             "set by --at tone, from 4.6 to 6.0 GHz in 0.2 GHz steps at %s. Each run sends a one and a zero "
+             "with the pulse at 2.8 mV peak, at a 10 ps step limit. Netlists: %s."
+             % (" and ".join(TONE_CORNERS), netlists(results, drawn)), "",
+             "The margin is the trip point less the zero's detector level at the strobe, over the offset sigma. "
+             "Trip point and sigma come from the offset bench of the last whole run (commit 8221fb2, README), "
+             "not from these runs:", ""]
+    lines += markdown(["Corner", "Trip point (mV)", "Offset sigma (mV)"],
+                      [[corner, "%.1f" % TRIP_SIGMA[corner][0], "%.2f" % TRIP_SIGMA[corner][1]]
+                       for corner in TONE_CORNERS])
+    lines += ["", "A point holds when both bits are right and the margin is at least %d sigma." % TONE_MARGIN, ""]
+    table = []
+    entries = {corner: [] for corner in TONE_CORNERS}
+    broken = short = 0
+    for result in results:
+        corner, mhz = result["point"].split(".")[1:3]
+        tone = "%.1f" % (int(mhz) / 1000)
+        reason = fault(result)
+        if not reason:
+            try:
+                entry = tone_entry(result)
+            except SweepError as error:
+                reason = str(error)
+        if reason:
+            table.append([corner, tone, "", "", "", "", "failed, " + reason])
+            broken += 1
+            continue
+        entry["tone"] = tone
+        entries[corner].append(entry)
+        holds = entry["bits"] == 2 and entry["margin"] >= TONE_MARGIN
+        short += not holds
+        table.append([corner, tone, "%.2f" % entry["zero_mv"], "%.1f" % entry["one_mv"], "%d of 2" % entry["bits"],
+                      "%.1f" % entry["margin"], "holds" if holds else "misses"])
+    lines += markdown(["Corner", "Tone (GHz)", "Zero (mV)", "One (mV)", "Bits", "Margin (sigma)", "Status"], table)
+    summary = []
+    for corner in TONE_CORNERS:
+        worst = least_margin(entries[corner])
+        summary.append([corner, worst["tone"] if worst else "", "%.1f" % worst["margin"] if worst else "none"])
+    lines += ["", "## Least margin", ""]
+    lines += markdown(["Corner", "Tone (GHz)", "Margin (sigma)"], summary)
+    lines += ["", "Runs that failed: %d. Points that miss: %d." % (broken, short)]
+    return lines, broken == 0 and short == 0
+
+
 # WRITING
 
 def markdown(header, rows):
@@ -415,6 +497,8 @@ def report(target, logs=LOGS, work=WORK, folder=RESULTS, drawn=None):
     drawn = layouts() if drawn is None else drawn
     if target in SHORT_TARGETS:
         lines, holds = report_short(target, results, drawn)
+    elif target == "sweep-interferer":
+        lines, holds = report_tones(target, results, drawn)
     else:
         lines, holds = report_rows(target, results, drawn)
     lines[3:3] = [revision()]

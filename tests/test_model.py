@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import shutil
@@ -232,6 +233,32 @@ def test_decaying_envelope_fails():
         model.fit_ramp(*kicked(step=0.0, rate=-0.3), damping_per_ns=0.6)
 
 
+def test_compression_known_answer():
+    # a reference of 10 uV reads 5 mV, and the others follow V / sqrt(1 + (V/480)^2)
+    emfs = [10e-6, 250e-6, 500e-6, 1e-3]
+    linear = [5.0 * emf / 10e-6 for emf in emfs]
+    envelopes = [value / math.sqrt(1.0 + (value / 480.0) ** 2) for value in linear]
+    envelopes[0] = 5.0
+    assert model.fit_compression(emfs, envelopes) == pytest.approx(480.0, rel=1e-3)
+    # the order of the runs does not matter
+    assert model.fit_compression(emfs[::-1], envelopes[::-1]) == pytest.approx(480.0, rel=1e-3)
+
+
+def test_compression_without_compression_fails():
+    emfs = [10e-6, 250e-6, 500e-6]
+    with pytest.raises(model.CharacteriseError):
+        model.fit_compression(emfs, [5.0, 130.0, 270.0])
+    with pytest.raises(model.CharacteriseError):
+        model.fit_compression(emfs[:2], [5.0, 120.0])
+
+
+def test_clock_rise_offset():
+    time, _, _, clock = kicked()
+    # the clock of the kicked profile steps at 5 ns, so half its swing is there too
+    assert model.clock_rise_offset_ns(time, clock, 5.0) == pytest.approx(0.0, abs=0.01)
+    assert model.clock_rise_offset_ns(time, clock, 4.9) == pytest.approx(0.1, abs=0.01)
+
+
 def test_bench_growth_of_a_missing_file_fails():
     with pytest.raises(model.CharacteriseError):
         model.bench_growth(os.path.join(CASES, "absent.dat"))
@@ -261,6 +288,19 @@ def test_error_rate_is_the_mean_of_both_kinds():
     assert model.bit_error_rate(10.0, 1.0, -1.0) == 0.5
 
 
+def test_detector_lag_known_answer():
+    # 0.7 V^-1 at 200 mV is 28 mV, 25 mV after 250 mV of saturation; a pole of
+    # 0.2 ns reads it 1.2 and 1.4 times low at 0.5 and 1 Np/ns
+    square = 0.7 * 0.04
+    levels = [square / lag / (1.0 + square / lag / 0.25) for lag in (1.2, 1.4)]
+    assert model.fit_detector_lag(levels, [0.5, 1.0], 0.7, 0.25) == pytest.approx(0.2, rel=1e-9)
+    assert model.fit_detector_lag(levels[::-1], [1.0, 0.5], 0.7, 0.25) == pytest.approx(0.2, rel=1e-9)
+    # a detector that reads high on a growing envelope has no lag
+    assert model.fit_detector_lag([0.03, 0.03], [0.5, 1.0], 0.7, 0.25) == 0.0
+    with pytest.raises(model.CharacteriseError):
+        model.fit_detector_lag([0.02, -0.01], [0.5, 1.0], 0.7, 0.25)
+
+
 def test_zero_detector_levels():
     parameters = {"limit_mv": 700.0, "det_k_per_v": 0.7, "det_sat_mv": 250.0, "det_rest_mv": 0.0}
     assert model.rayleigh_quantile(30.0, 0.5) == pytest.approx(30.0 * math.sqrt(2.0 * math.log(2.0)), rel=1e-9)
@@ -274,14 +314,62 @@ def test_zero_detector_levels():
 def test_stationary_noise_known_answer():
     # 20 dB and 10 mS into 2 x 0.8 pF drive 62.5 per ns; 1 nV/rtHz in all;
     # 0.5 per ns of damping leaves 62.5^2 x 1e-3 mV^2 per quadrature
+    # with an LNA far wider than the tank
     parameters = {"lna_gain_db": 20.0, "lna_noise_nv": 0.6, "s2d_noise_nv": 8.0, "s2d_ms": 10.0,
-                  "tank_pf": 0.8, "prebias_ms": 0.8}
+                  "tank_pf": 0.8, "prebias_ms": 0.8, "lna_ghz": 3.993, "lna_bw_mhz": 1e9}
     assert model.stationary_noise_mv(parameters) == pytest.approx(62.5 * math.sqrt(1e-3), rel=1e-6)
     parameters["prebias_ms"] = 3.2
     assert model.stationary_noise_mv(parameters) == pytest.approx(0.5 * 62.5 * math.sqrt(1e-3), rel=1e-6)
     parameters["prebias_ms"] = -0.8
     with pytest.raises(model.CharacteriseError):
         model.stationary_noise_mv(parameters)
+
+
+def test_stationary_noise_through_the_lna_pole():
+    # a pole of 0.5 per ns on tune, as wide as the idling tank, halves the
+    # LNA's 0.36 nV^2/Hz and leaves the S2D's 0.64
+    parameters = {"lna_gain_db": 20.0, "lna_noise_nv": 0.6, "s2d_noise_nv": 8.0, "s2d_ms": 10.0,
+                  "tank_pf": 0.8, "prebias_ms": 0.8, "lna_ghz": 3.993, "lna_bw_mhz": 500.0 / (2.0 * math.pi)}
+    assert model.stationary_noise_mv(parameters) == pytest.approx(62.5 * math.sqrt(1e-3 * 0.82), rel=1e-6)
+    # 0.5 per ns off tune as well: |g|^2 Re(1 / (s_p + g*)) / w_l = 0.5 / 0.5 / 1.25 = 0.8
+    parameters["lna_ghz"] = 3.993 - 0.5 / (2.0 * math.pi)
+    assert model.stationary_noise_mv(parameters) == pytest.approx(62.5 * math.sqrt(1e-3 * (0.8 * 0.36 + 0.64)),
+                                                                   rel=2e-3)
+    parameters["lna_bw_mhz"] = 0.0
+    with pytest.raises(model.CharacteriseError):
+        model.stationary_noise_mv(parameters)
+
+
+def lna_response(centre=4.2e9, half=245e6, scale=6.0, phase_deg=30.0, delay=0.0):
+    frequency = [3.6e9 + 5e6 * step for step in range(161)]
+    gain = scale * half * complex(math.cos(math.radians(phase_deg)), math.sin(math.radians(phase_deg)))
+    response = [gain * cmath.exp(-2j * math.pi * f * delay) / complex(half, f - centre) for f in frequency]
+    return frequency, [value.real for value in response], [value.imag for value in response]
+
+
+def test_lna_fit_known_answer():
+    centre, half, delay = model.fit_lna(*lna_response())
+    assert centre == pytest.approx(4.2e9, rel=1e-6)
+    assert half == pytest.approx(245e6, rel=1e-6)
+    assert delay == pytest.approx(0.0, abs=1e-3)
+    assert model.fit_lna(*lna_response(centre=3.9e9, half=150e6, phase_deg=-60.0))[1] == pytest.approx(150e6, rel=1e-6)
+    # a delay of 60 ps ahead of the pole is read at the carrier, and the
+    # pole's fit is disturbed by no more than a few percent
+    centre, half, delay = model.fit_lna(*lna_response(delay=60e-12))
+    assert delay == pytest.approx(0.06, abs=0.005)
+    assert half == pytest.approx(245e6, rel=0.05)
+
+
+def test_lna_fit_without_a_resonance_fails():
+    frequency, real, imag = lna_response(centre=4.6e9)
+    with pytest.raises(model.CharacteriseError):
+        model.fit_lna(frequency, real, imag)
+    frequency, real, imag = lna_response()
+    # two narrow resonances of equal weight are no single pole
+    frequency, real, imag = lna_response(centre=4.25e9, half=60e6)
+    second = lna_response(centre=3.75e9, half=60e6)
+    with pytest.raises(model.CharacteriseError):
+        model.fit_lna(frequency, [a + b for a, b in zip(real, second[1])], [a + b for a, b in zip(imag, second[2])])
 
 
 def test_sensitivity_interpolates_in_log():
@@ -309,7 +397,7 @@ module bench;
   wire data;
   rebeq_model dut (.en(en), .clk(clk), .code(code), .rf_mv(rf_mv), .data(data));
   initial begin
-    $display("detector_150 = %.5f", dut.detector_mv(150.0));
+    $display("detector_150 = %.5f", dut.detector_mv(150.0, 0.0));
     $display("threshold_linear = %.5f", dut.threshold_linear_mv());
     #10 en = 1'b1;
     #490 rf_mv = 5.0;

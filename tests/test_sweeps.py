@@ -169,3 +169,88 @@ def test_crossing_rows_met_missed_and_not_run():
     assert "Rows met: 3. Missed: 1. Failed to run or measure: 0. Not run: 1." in lines
     assert any(line.startswith("| ff_1p32V_105C.gain | gain | missed | 22.9134 dB (at least 24)") for line in lines)
     assert sweeps.report_rows("crossings", results[:1], {})[1]
+
+
+# INTERFERER TONES
+
+def toned(result, corner, mhz, zero=None):
+    """A copy of a tone result, moved to another point and with another zero level if given."""
+    moved = copy.deepcopy(result)
+    moved["point"] = "tone.%s.%d" % (corner, mhz)
+    if zero is not None:
+        moved["figures"]["zero_detector_mv"] = zero
+    return moved
+
+
+def test_known_tone_point():
+    entry = sweeps.tone_entry(read("tone.tt_1p20V_25C.5200"))
+    assert entry["bits"] == 2
+    assert entry["zero_mv"] == pytest.approx(8.43953)
+    assert entry["one_mv"] == pytest.approx(31.3469)
+    assert entry["margin"] == pytest.approx((32.8 - 8.43953) / 2.31)
+
+
+def test_least_margin_in_both_orders():
+    high, low = {"margin": 9.5, "tone": "4.6"}, {"margin": 3.2, "tone": "5.2"}
+    assert sweeps.least_margin([high, low]) is low
+    assert sweeps.least_margin([low, high]) is low
+    tie = {"margin": 3.2, "tone": "5.4"}
+    assert sweeps.least_margin([low, tie]) is low
+    assert sweeps.least_margin([]) is None
+
+
+def test_garbled_bit_count_fails():
+    with pytest.raises(sweeps.SweepError, match="not a bit count"):
+        sweeps.tone_entry(read("tone.ff_1p32V_m40C.5200"))
+
+
+def test_voided_tone_run_is_a_fault():
+    voided = read("tone.tt_1p20V_25C.5600")
+    assert voided["rows"]["tone_bits"]["verdict"] == "not measured"
+    assert "upper limit -1 should be 0" in sweeps.fault(voided)
+
+
+def test_tone_without_zero_level_fails():
+    voided = read("tone.tt_1p20V_25C.5400")
+    assert sweeps.fault(voided) is None
+    with pytest.raises(sweeps.SweepError, match="zero_detector_mv"):
+        sweeps.tone_entry(voided)
+
+
+def test_tone_report_finds_the_least_margin():
+    good = read("tone.tt_1p20V_25C.5200")
+    results = [toned(good, corner, mhz) for corner in sweeps.TONE_CORNERS for mhz in sweeps.TONES_MHZ]
+    lines, holds = sweeps.report_tones("sweep-interferer", results, {})
+    assert holds
+    assert "| tt_1p20V_25C | 5.2 | 8.44 | 31.3 | 2 of 2 | 10.5 | holds |" in lines
+    results[3] = toned(good, "tt_1p20V_25C", 5200, zero=25.0)
+    results[-1] = toned(good, "ff_1p32V_m40C", 6000, zero=20.0)
+    lines, holds = sweeps.report_tones("sweep-interferer", results, {})
+    assert not holds
+    assert "| tt_1p20V_25C | 5.2 | 25.00 | 31.3 | 2 of 2 | 3.4 | misses |" in lines
+    assert "| tt_1p20V_25C | 5.2 | 3.4 |" in lines
+    assert "| ff_1p32V_m40C | 6.0 | 5.3 |" in lines
+    assert "Runs that failed: 0. Points that miss: 1." in lines
+
+
+def test_missing_tone_runs_are_written_as_failures(tmp_path):
+    assert not sweeps.report("sweep-interferer", LOGS, WORK, str(tmp_path), {})
+    text = (tmp_path / "sweep-interferer.txt").read_text()
+    assert "Made by `make sweep-interferer`." in text
+    assert "| tt_1p20V_25C | 5.2 | 8.44 | 31.3 | 2 of 2 | 10.5 | holds |" in text
+    assert "failed, no log for tone.tt_1p20V_25C.4600" in text
+    assert "failed, tone.ff_1p32V_m40C.5200: 3 of 2 bits right is not a bit count of one tone" in text
+    assert "failed, tone.tt_1p20V_25C.5400: no figure zero_detector_mv" in text
+    assert "| tt_1p20V_25C | 5.6 |  |  |  |  | failed, interferer_tone tt_1p20V_25C tone=5.6: ngspice:" in text
+    assert "Runs that failed: 15. Points that miss: 0." in text
+
+
+def test_tone_commands():
+    tone = sweeps.command("tone.ff_1p32V_m40C.4600", set())
+    assert tone[3:] == ["interferer_tone", "--corner", "ff_1p32V_m40C", "--at", "tone=4.6",
+                        "--out", "build/work/sweeps-tone.ff_1p32V_m40C.4600"]
+    assert sweeps.command("tone.tt_1p20V_25C.6000", set())[7] == "tone=6"
+    with pytest.raises(sweeps.SweepError):
+        sweeps.command("tone.tt_1p20V_25C.5.2", set())
+    with pytest.raises(sweeps.SweepError):
+        sweeps.command("tone.tt_1p20V_25C.high", set())

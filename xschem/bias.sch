@@ -236,3 +236,9 @@ C {lab_pin.sym} 3320 -60 0 0 {name=l44 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3360 -60 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -560 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 160 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {holds bdet high in power-down} 2730 -418 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -360 0 0 {name=MP15 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 2800 -390 0 1 {name=l901 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2760 -360 0 0 {name=l902 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2800 -330 0 1 {name=l903 sig_type=std_logic lab=bdet}
+C {lab_pin.sym} 2800 -360 0 1 {name=l904 sig_type=std_logic lab=vdd}

@@ -80,11 +80,11 @@ while trim_trials < 8
     let k = k + 1
   end
 
-  * bracketed, or pinned at an end of the range
-  if trim_hi - trim_lo = 1
+  * pinned at an end of the range, or bracketed
+  if trim_lo = 31 | trim_hi = 0
     break
   end
-  if trim_lo = 31 | trim_hi = 0
+  if trim_hi - trim_lo = 1
     break
   end
 
@@ -130,24 +130,24 @@ while trim_trials < 8
   end
 end
 
-if trim_hi - trim_lo = 1
-  let trim_code = trim_lo
-  if trim_growth[trim_hi] - trim_target < trim_target - trim_growth[trim_lo]
-    let trim_code = trim_hi
-  end
-  let trim_step_np = trim_growth[trim_hi] - trim_growth[trim_lo]
+let trim_step_np = 0
+if trim_hi = 0
+  let trim_code = 0
 else
   if trim_lo = 31
     let trim_code = 31
   else
-    if trim_hi = 0
-      let trim_code = 0
+    if trim_hi - trim_lo = 1
+      let trim_code = trim_lo
+      if trim_growth[trim_hi] - trim_target < trim_target - trim_growth[trim_lo]
+        let trim_code = trim_hi
+      end
+      let trim_step_np = trim_growth[trim_hi] - trim_growth[trim_lo]
     else
       echo "error: the trim search found no bracket in $&trim_trials trials"
       quit 1
     end
   end
-  let trim_step_np = 0
 end
 let trim_search_np = trim_growth[trim_code]
 echo "trim_code = $&trim_code"

@@ -14,16 +14,19 @@ section II. What sets this version apart is that the decision is not taken
 at the end of the quench window: a strobe from an RC delay of the kit's
 poly resistor and MIM capacitor clocks the comparator a few nanoseconds
 after the tank turns regenerative, while a noise-started zero is still
-small.
+small. The plateau of the quench ramp, which sets how fast a zero grows
+before that strobe, is trimmed by a 5-bit DAC so that the growth lands near
+3 nepers at every corner.
 
 ## Block diagram
 
 ```
  rf_in -- Ls --+-- LNA --Ld-- S2D ==+== tank: coils + bank + cross-coupled pair ==+== ENVDET == COMPARATOR -- DFF -- data
                                     |                 | vtail                      |              | strobe        | clk fall
-                                    |              QUENCH (pre-bias, ramp, RC strobe) -------------+               |
+                                    |              QUENCH (pre-bias, trimmed ramp, RC strobe) -----+               |
  clk -- SEQUENCER (counter, kit clock gates) -- clk_q --+-----------------------------------------------------------+
- en  -- SEQUENCER -- bias_en -- BIAS (constant gm on rppd, start-up) -- 50 uA to each block       code[5:0] -- decoder -- bank cells
+ en  -- SEQUENCER -- bias_en -- BIAS (constant gm on rppd, start-up, bias_ok) -- 50 uA to each block
+ code[5:0], trim[4:0] -- SEQUENCER latches -- decoder -- bank cells, quench DAC
 ```
 
 Each 100 ns bit starts on the rising edge of `clk`. The quench releases the
@@ -44,11 +47,15 @@ its extraction. The other blocks are simulated as schematics with estimated
 wire loads.
 
 A wake-up sequencer in SystemVerilog (`rtl/rebeq_sequencer.sv`) enables the
-bias at once when `en` rises, counts three rising edges of `clk` and then
-releases the quench clock through a kit clock gate and raises `ready`. It is
-synthesised to kit cells on every build, and the receive bench simulates
-those cells at transistor level, so the first bit at 400 ns passes through
-it. A real-number SystemVerilog model of the chain (`model/rebeq_model.sv`)
+bias at once when `en` rises, counts three rising edges of `clk` once the
+bias cell reports a running reference, then releases the quench clock
+through a kit clock gate and the data register, and raises `ready` with the
+first registered bit. It holds the bank code and the trim in kit latches
+that change only while `clk` is low. It is synthesised to kit cells on every
+build, and the receive bench simulates those cells at transistor level, so
+the first bit at 400 ns passes through it. Every bench that runs the
+oscillator finds its own bank code by AC resonance and its own trim by the
+kicked zero's growth, with the shared searches in `benches/search/`. A real-number SystemVerilog model of the chain (`model/rebeq_model.sv`)
 takes its parameters from block simulations at each corner and gives the
 bit error rate and the sensitivity. `doc/datasheet.rst` is the datasheet.
 
@@ -62,9 +69,10 @@ bit error rate and the sensitivity. `doc/datasheet.rst` is the datasheet.
 | rf_in | input | single-ended RF, matched to 50 ohm, DC path to vss through Ls |
 | en | input | high runs the receiver, low powers every block down and stops `clk` at its input gate |
 | clk | input | 10 MHz, high for 25 ns |
-| code0 to code5 | input | bank code, frequency rises with code |
-| data | output | received bit, updated on the falling edge of `clk` |
-| ready | output | high once the wake-up sequencer has released the quench clock |
+| code0 to code5 | input | bank code, frequency rises with code, taken in the low phase of `clk` |
+| trim0 to trim4 | input | regeneration trim, the tail's plateau rises with code, taken in the low phase of `clk` |
+| data | output | received bit, updated on the falling edge of `clk`, low until the sequencer releases the quench |
+| ready | output | high from the falling edge of `clk` that registers the first bit |
 
 ## Results
 
