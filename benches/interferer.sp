@@ -47,7 +47,7 @@ vt4 r4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
 * peak) at the matched input. The tone rises over tramp with a raised cosine,
 * so that its switch-on puts no energy near the carrier.
 .param t1={tedge + 3n}
-bpulse emf 0 v={apk*sin(6.2831853*f0*time)*exp(-(time-t1)**2/(2*tsig**2))
+bpulse emf 0 v={(1 - search)*apk*sin(6.2831853*f0*time)*exp(-(time-t1)**2/(2*tsig**2))
 + + (1 - search)*atone*0.5*(1 - cos(3.1415927*min(1, time/tramp)))*sin(6.2831853*ftone*time)
 + + kick*sin(6.2831853*f0*time)*exp(-(time-tedge+0.5n)**2/(2*0.09e-18))}
 * Seeded white noise, sized from .noise, starts 2 ns before the zero's
@@ -64,7 +64,8 @@ xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 r0 r1 
 option reltol=1e-4
 
 * CODE, TRIM AND NOISE
-* The searches run with search set, which turns the tone and the ripple off.
+* The searches run with search set, which turns the pulse, the tone and the
+* ripple off, since the trim search's clock edge moves the pulse into its window.
 * With the tone on, its envelope read as the start of the kicked zero and the
 * trim came out 13 codes above the receive bench's at tt_1p20V_25C, where zeros
 * then grew to ones. The trim search's clock edge at 3 ns would also put a

@@ -336,6 +336,17 @@ capacitors) is drawn by a Magic script from the kit's device generators,
 symmetric about the differential axis, and passes the kit's DRC deck and
 LVS. The coils, the decoder and the other blocks are not drawn.
 
+The benches simulate the core's capacitance-only extraction with the
+fingers of each device folded back into one multi-finger device and their
+diffusion areas summed. The kit's MOS model asks for ng, and gives a lone
+finger more gate capacitance than the same finger inside a multi-finger
+device (7.98 against 6.58 fF for a 4 um finger at tt, gate at 1.2 V,
+4 GHz). Magic's flat extraction writes every finger as a device of its own,
+so the band comes out lower in that view: the core alone on its 1 nH
+coils, at code 32 with the pair off, resonates at 4217 MHz folded and at
+3809 MHz flat at tt_1p20V_25C (``make extraction-views``, doc/runs,
+extraction-views), a shift larger than the bank's range.
+
 .. image:: plots/osc_core_layout.png
 
 What stays open

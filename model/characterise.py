@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Fit the real-number model to block simulations at one corner, then run it."""
-import cmath
 import math
 import os
 import re
@@ -190,42 +189,31 @@ def fit_damping(frequency, drive_r, drive_i, tank_r, tank_i, share=0.5):
 
 
 # LNA RESONANCE
-# Near its peak the LNA drain is a single resonator behind the input's own
-# delay, H = H0 exp(-j w d) / (f - p) with p = f_l + j b_l its pole. 1/|H|^2
-# is a parabola in f that gives the pole whatever the delay, and the group
-# delay at the carrier beyond the pole's own gives d, for the pulse's
-# arrival. The envelope sees a pole of 2 pi b_l at f_l - f about the carrier.
-def fit_lna(frequency, drive_r, drive_i, share=0.5, carrier=CARRIER):
+# Near its peak the LNA drain is a single resonator, so 1/H is a straight
+# line in frequency, H = H0 / (f - p) with p = f_l + j b_l its pole. The
+# envelope sees a pole of 2 pi b_l at f_l - f about the carrier.
+def fit_lna(frequency, drive_r, drive_i, share=0.5):
     response = [complex(real, imag) for real, imag in zip(drive_r, drive_i)]
     if any(value == 0 for value in response):
         raise CharacteriseError("the pre-bias sweep has no LNA response at some frequency")
     top = max(range(len(response)), key=lambda index: abs(response[index]))
     if top in (0, len(response) - 1):
         raise CharacteriseError("the LNA's peak lies at the end of the sweep")
-    points = [(1e-9 * f, 1.0 / abs(value) ** 2) for f, value in zip(frequency, response)
+    points = [(1e-9 * f, 1.0 / value) for f, value in zip(frequency, response)
               if abs(value) >= share * abs(response[top])]
     if len(points) < 5:
         raise CharacteriseError("too few points across the LNA's peak")
-    centre = sum(x for x, _ in points) / len(points)
-    a, b, c = fit_parabola([(x - centre, y) for x, y in points])
-    if c <= 0.0:
-        raise CharacteriseError("the LNA's response has no peak")
-    peak = centre - b / (2.0 * c)
-    half_square = a / c - (b / (2.0 * c)) ** 2
-    if half_square <= 0.0:
-        raise CharacteriseError("the LNA's resonance is not damped")
-    half = math.sqrt(half_square)
-    worst = max(abs(c * ((x - peak) ** 2 + half_square) / y - 1.0) for x, y in points)
-    if worst > 0.2:
+    rows = [(1.0, x) for x, _ in points]
+    real = least_squares(rows, [y.real for _, y in points])
+    imag = least_squares(rows, [y.imag for _, y in points])
+    offset, slope = complex(real[0], imag[0]), complex(real[1], imag[1])
+    if slope == 0:
+        raise CharacteriseError("the LNA's response does not vary across its peak")
+    pole = -offset / slope
+    worst = max(abs((offset + slope * x) * (1.0 / y) - 1.0) for x, y in points)
+    if pole.imag == 0.0 or worst > 0.2:
         raise CharacteriseError("the LNA is not a single resonator (worst error %.2f)" % worst)
-
-    # group delay at the carrier, measured and of the pole, in ns
-    index = min(range(1, len(frequency) - 1), key=lambda k: abs(frequency[k] - carrier))
-    turn = cmath.phase(response[index + 1] / response[index - 1])
-    measured = -turn / (2.0 * math.pi * 1e-9 * (frequency[index + 1] - frequency[index - 1]))
-    width, detune = 2.0 * math.pi * half, 2.0 * math.pi * (1e-9 * frequency[index] - peak)
-    own = width / (width ** 2 + detune ** 2)
-    return 1e9 * peak, 1e9 * half, measured - own
+    return 1e9 * pole.real, 1e9 * abs(pole.imag)
 
 
 def fit_parabola(points):
@@ -593,14 +581,14 @@ def characterise(folder):
                                                "growth.sp")
     prebias = read_columns(os.path.join(folder, "prebias.dat"), 5)
     bank_hz, damping = fit_damping(*prebias)
-    lna_hz, lna_half_hz, lna_delay_ns = fit_lna(*prebias[:3])
+    lna_hz, lna_half_hz = fit_lna(*prebias[:3])
     kick = os.path.join(folder, "kick.dat")
     ramp = fit_ramp(*read_columns(kick, 4), damping_per_ns=1e-9 * damping)
     kicked = bench_growth(kick)
     time, tank, strobe, clock = read_columns(os.path.join(folder, "one.dat"), 4)
     limit = fit_limit(time, tank, clock, ramp["strobe_ns"] + 2.0)
     time, tank, strobe, clock = read_columns(kick, 4)
-    pulse_ns = PULSE_AFTER_RISE_NS - clock_rise_offset_ns(time, clock, KICK_RISE_NS) + lna_delay_ns
+    pulse_ns = PULSE_AFTER_RISE_NS - clock_rise_offset_ns(time, clock, KICK_RISE_NS)
     weak = [bench_growth(os.path.join(folder, "weak_%s.dat" % name))["strobe_envelope_mv"] for name in WEAK_EMF_V]
     compression_mv = fit_compression(list(WEAK_EMF_V.values()), weak)
 
@@ -655,7 +643,6 @@ def characterise(folder):
     result["prebias_ghz"] = 1e-9 * bank_hz
     result["tail_current_ua"] = tail_ua
     result["final_swing_mv"] = 1e3 * limit
-    result["lna_delay_ns"] = lna_delay_ns
     result["trim_code"] = int(trim)
     return parameters, result
 
@@ -740,7 +727,6 @@ def main():
         print("param_%s = %.6g" % (name, value))
     print("trim_code = %d" % result["trim_code"])
     print("final_swing_mv = %.4g" % result["final_swing_mv"])
-    print("lna_delay_ns = %.4f" % result["lna_delay_ns"])
     print("transistor_gain_db = %.4f" % result["transistor_gain_db"])
     print("model_gain_db = %.4f" % model_gain)
     print("gain_error_db = %.4f" % abs(model_gain - result["transistor_gain_db"]))

@@ -2,7 +2,7 @@
 
 .include spice/rebeq.spice
 
-.param code=32 trim=5 en0=0 kick=0 tedge=0
+.param code=32 trim=5 en0=0 kick=0 tedge=0 search=0
 .param f0=3.993e9 tsig=0.966n apk=10m
 
 * SUPPLY
@@ -31,8 +31,9 @@ vt4 r4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
 
 * RF SOURCE
 * A one in every period, so that any decision that leaks to data while
-* ready is low shows as a high data bit. The trim search adds its kick.
-bpulse emf 0 v={apk*sin(6.2831853*f0*time)*exp(-(time - 100n*floor(time/100n) - 3n)**2/(2*tsig**2))
+* ready is low shows as a high data bit. The pulses are off while search is
+* set, and the trim search adds its kick.
+bpulse emf 0 v={(1 - search)*apk*sin(6.2831853*f0*time)*exp(-(time - 100n*floor(time/100n) - 3n)**2/(2*tsig**2))
 + + kick*sin(6.2831853*f0*time)*exp(-(time-tedge+0.5n)**2/(2*0.09e-18))}
 vac emf2 emf dc 0 ac 1
 rsrc emf2 rf_in 50
@@ -46,6 +47,7 @@ option reltol=1e-4
 
 * CODE AND TRIM
 alterparam en0=1
+alterparam search=1
 set tank_p = xdut.xsplit.xchain.tp
 set tank_n = xdut.xsplit.xchain.tn
 set strobe_node = xdut.xsplit.xchain.strobe
@@ -56,18 +58,17 @@ set edge_time = 0
 
 * TRANSIENT
 alterparam en0=0
+alterparam search=0
 reset
 save v(data) v(ready) v(en) v(xdut.xsplit.clk_q)
 tran 10p 1000n 0 20p
 
 * DATA WHILE READY IS LOW
-* Once en has first dropped, data may only be high where ready is high.
+* From the drop until ready rises again, data must stay low.
 let half = 0.5*maximum(v(ready))
-let low_ready = v(ready) < half
-let leak = v(data)*low_ready
-meas tran data_low_ready_max max leak from=400n to=1000n
-meas tran ready_rise when v(ready)=$&half rise=1 from=400n
-meas tran data_rise when v(data)=$&half rise=1 from=400n
+meas tran ready_rise when v(ready)=$&half rise=1 from=410n
+meas tran data_low_ready_max max v(data) from=405n to=$&ready_rise
+meas tran data_rise when v(data)=$&half rise=1 from=410n
 let data_low_ready_mv = 1e3*data_low_ready_max
 let ready_again_ns = ready_rise*1e9
 let data_again_ns = data_rise*1e9

@@ -49,7 +49,7 @@ vt4 r4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
 * centred centre ns after the edge of each bit that is a one.
 .param t1={tedge + pulse_ns*1n} t2={tedge + period + pulse_ns*1n}
 * The trim search adds a 0.3 ns kick of peak kick before its clock edge.
-bpulse emf 0 v={apk*sin(6.2831853*f0*time)*(first*exp(-(time-t1)**2/(2*tsig**2)) + second*exp(-(time-t2)**2/(2*tsig**2)))
+bpulse emf 0 v={(1 - search)*apk*sin(6.2831853*f0*time)*(first*exp(-(time-t1)**2/(2*tsig**2)) + second*exp(-(time-t2)**2/(2*tsig**2)))
 + + kick*sin(6.2831853*f0*time)*exp(-(time-tedge+0.5n)**2/(2*0.09e-18))}
 * Seeded white noise stands in for the silent devices. Its density comes
 * from .noise.
@@ -65,8 +65,8 @@ xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 rf_in en clk c0 c1 c2 c3 c4 c5 r0 r1 
 option reltol=1e-4
 
 * CODE, TRIM AND NOISE
-* search keeps ripple edges out of the trim search's growth window, whose
-* clock edge moves the ripple's phase.
+* search keeps the pulses and the ripple edges out of the trim search's
+* growth window, whose clock edge moves them both.
 alterparam search=1
 set tank_p = xdut.tp
 set tank_n = xdut.tn

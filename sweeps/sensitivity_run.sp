@@ -9,8 +9,9 @@
 * STIMULUS SETTINGS
 * peak is a one's pulse peak at the matched input in mV, so the EMF is twice
 * that. live stays 0 through the searches, whose trim trials would otherwise
-* see the first one's pulse.
-.param peak=5 live=0
+* see the first one's pulse, and search keeps the ripple off there as in the
+* receive bench.
+.param peak=5 live=0 search=0
 .param apk={2m*peak*live}
 .param first={10n + 3n}
 .csparam peak={peak}
@@ -18,7 +19,7 @@
 * SUPPLY WITH RIPPLE
 * 30 mV pp square at 31.2 MHz behind 0.25 ohm, as in the receive bench.
 vdc vsup0 0 {vdd}
-vrip vsup vsup0 pulse(-15m 15m 0 0.5n 0.5n 15.5256n {tripple})
+vrip vsup vsup0 pulse({-15m*(1 - search)} {15m*(1 - search)} 0 0.5n 0.5n 15.5256n {tripple})
 rsup vsup vddm 0.25
 vmeas vddm vdd 0
 
@@ -68,18 +69,20 @@ set tank_n = xdut.tn
 set strobe_node = xdut.strobe
 set clock_node = clk
 set edge_time = 10n
+alterparam search = 1
 .include benches/search/bank_code.ctl
 .include benches/search/trim.ctl
 .include benches/search/noise.ctl
 
 * TRANSIENT
-* The step limit is 10 ps as in the short receive deck, not the receive
-* bench's 20 ps. At 20 ps trapezoidal integration runs the tank about 70 MHz
-* low, which detunes a weak one from the carrier by that much.
+* The step limit is 5 ps, as in the zero run. At ff_1p32V_m40C a weak one
+* read 0.96 of its 5 ps envelope at 10 ps and 0.80 at 20 ps, where
+* trapezoidal integration also runs the tank 35 MHz lower.
+alterparam search = 0
 alterparam live = 1
 reset
 save v(xdut.tp) v(xdut.tn) v(xdut.det_p) v(xdut.det_n) v(xdut.strobe) v(clk) v(xdut.decision) v(data)
-tran 10p 770n 0 10p
+tran 5p 770n 0 5p
 let vtank = v(xdut.tp) - v(xdut.tn)
 let vdet = v(xdut.det_p) - v(xdut.det_n)
 wrdata sensitivity_run.dat vtank vdet v(xdut.strobe) v(clk) v(xdut.decision) v(data)

@@ -9,8 +9,9 @@
 * STIMULUS SETTINGS
 * peak is a one's pulse peak at the matched input in mV, so the EMF is twice
 * that. live stays 0 through the searches, whose trim trials would otherwise
-* see the first one's pulse.
-.param peak=5 live=0
+* see the first one's pulse, and search keeps the ripple off there as in the
+* receive bench.
+.param peak=5 live=0 search=0
 .param apk={2m*peak*live}
 .param first={10n + 3n} step={8*period}
 .csparam peak={peak}
@@ -20,7 +21,7 @@
 * bit period is 3.12 ripple periods, so the ripple edge walks through every
 * phase of the bit over eight bits.
 vdc vsup0 0 {vdd}
-vrip vsup vsup0 pulse(-15m 15m 0 0.5n 0.5n 15.5256n {tripple})
+vrip vsup vsup0 pulse({-15m*(1 - search)} {15m*(1 - search)} 0 0.5n 0.5n 15.5256n {tripple})
 rsup vsup vddm 0.25
 vmeas vddm vdd 0
 
@@ -70,17 +71,20 @@ set tank_n = xdut.tn
 set strobe_node = xdut.strobe
 set clock_node = clk
 set edge_time = 10n
+alterparam search = 1
 .include benches/search/bank_code.ctl
 .include benches/search/trim.ctl
 .include benches/search/noise.ctl
 
 * TRANSIENT
-* The 20 ps step limit is the receive bench's. It runs the tank about 70 MHz
-* low, which matters to a weak one but not to a zero grown from white noise.
+* The step limit is 5 ps, a quarter of the receive bench's. At 20 ps a zero
+* grown from the seeded noise came out at 0.58 of its 5 ps envelope, the same
+* noise sample for sample, at ff_1p32V_m40C, and a weak one at 0.80.
+alterparam search = 0
 alterparam live = 1
 reset
 save v(xdut.tp) v(xdut.tn) v(xdut.det_p) v(xdut.det_n) v(xdut.strobe) v(clk) v(xdut.decision) v(data)
-tran 10p 3170n 0 20p
+tran 5p 3170n 0 5p
 let vtank = v(xdut.tp) - v(xdut.tn)
 let vdet = v(xdut.det_p) - v(xdut.det_n)
 wrdata zero_run.dat vtank vdet v(xdut.strobe) v(clk) v(xdut.decision) v(data)

@@ -1,4 +1,3 @@
-import cmath
 import math
 import os
 import shutil
@@ -340,24 +339,18 @@ def test_stationary_noise_through_the_lna_pole():
         model.stationary_noise_mv(parameters)
 
 
-def lna_response(centre=4.2e9, half=245e6, scale=6.0, phase_deg=30.0, delay=0.0):
+def lna_response(centre=4.2e9, half=245e6, scale=6.0, phase_deg=30.0):
     frequency = [3.6e9 + 5e6 * step for step in range(161)]
     gain = scale * half * complex(math.cos(math.radians(phase_deg)), math.sin(math.radians(phase_deg)))
-    response = [gain * cmath.exp(-2j * math.pi * f * delay) / complex(half, f - centre) for f in frequency]
+    response = [gain / complex(half, f - centre) for f in frequency]
     return frequency, [value.real for value in response], [value.imag for value in response]
 
 
 def test_lna_fit_known_answer():
-    centre, half, delay = model.fit_lna(*lna_response())
+    centre, half = model.fit_lna(*lna_response())
     assert centre == pytest.approx(4.2e9, rel=1e-6)
     assert half == pytest.approx(245e6, rel=1e-6)
-    assert delay == pytest.approx(0.0, abs=1e-3)
     assert model.fit_lna(*lna_response(centre=3.9e9, half=150e6, phase_deg=-60.0))[1] == pytest.approx(150e6, rel=1e-6)
-    # a delay of 60 ps ahead of the pole is read at the carrier, and the
-    # pole's fit is disturbed by no more than a few percent
-    centre, half, delay = model.fit_lna(*lna_response(delay=60e-12))
-    assert delay == pytest.approx(0.06, abs=0.005)
-    assert half == pytest.approx(245e6, rel=0.05)
 
 
 def test_lna_fit_without_a_resonance_fails():

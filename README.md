@@ -142,7 +142,8 @@ The four planted faults and what catches them:
 | strobe_divider_swapped | the strobe divider's legs swapped (0.4 vdd) | strobe_delay_fast_hot |
 | s2d_mirror_reference_wide | the S2D tail mirror's reference drawn ten times wide | model_front_end_gain (the model's gain falls to 12.7 to 16.7 dB) |
 | mim_strap_wrong_side | a bank MIM strapped to the wrong stack in the drawn core | LVS of signoff/osc_core.toml |
-| sequencer_quench_gate_and | the quench clock gate replaced by a plain AND | sequencer_bench (13 failed checks) |
+| sequencer_quench_gate_and | the quench clock gate replaced by a plain AND | sequencer_bench (34 failed checks in a separate run of the patched copy) |
+| trim_bits_swapped | the gate labels of trim bits 3 and 4 swapped at the DAC's inverters | trim_monotonic (the plateau falls by 15 units from code 15 to 16) |
 
 The review sweeps and the corner crossings were run with the short receive
 deck (two bits from an enabled operating point) where a receiver is needed.
@@ -172,7 +173,12 @@ make check      # unit tests, netlists, the drawn core, then the whole sign-off 
 ```
 
 `make bench BENCH=gain CORNER=ss_1p08V_105C` runs one bench at one corner
-while designing. `make sequencer-bench` and `make sequencer-flow` run the
+while designing. `make extraction-views`, `make en-drop`, `make
+power-crossings`, `make model-zeros`, `make model-sensitivity` and `make
+sweep-interferer` run the longer checks of the regeneration trim and the
+wake-up repairs and write their results under `doc/runs/`. `make
+schematic-compare` netlists every leaf cell at a base commit and in the
+work tree and compares them device by device with netgen. `make sequencer-bench` and `make sequencer-flow` run the
 sequencer's Icarus benches and its OpenROAD flow alone. `make -j 6 sweeps`
 runs the review sweeps and the corner crossings (about an hour on 6 cores).
 After `make check`, `make plots RUN="..."` draws the datasheet's curves and
@@ -190,7 +196,7 @@ layout picture from the built GDS with KLayout's Python module.
 | `flow/` | synthesis to kit cells, the netlist writer for the receive bench, and the OpenROAD flow of the sequencer |
 | `model/` | the real-number SystemVerilog model of the receiver chain and the command bench that characterises it |
 | `layout/` | Magic script of the oscillator core, its extraction script, and the finger-folding step that the benches simulate |
-| `benches/` | ngspice decks, one for each figure group |
+| `benches/` | ngspice decks, one for each figure group, and in `benches/search/` the bank-code, trim and noise searches that every oscillator deck includes |
 | `meas/` | measurement scripts that turn bench waveforms into figures |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | short decks, a configuration kept out of CI, and the script behind the sweep targets |
