@@ -96,9 +96,10 @@ Timing
 ------
 
 Each bit period starts with the rising edge of ``clk``. The pulse is
-expected 3 ns after that edge. The tank conductance crosses zero 1.5 to 3.5
-ns after the edge, and the strobe clocks the comparator 5.6 to 8.9 ns after
-it over the corners. The comparator's latch holds the decision until the
+expected 3 ns after that edge. The tank conductance crosses zero within
+about 2 ns of the edge, and the strobe clocks the comparator 5.7 to 9.1 ns
+after it over the corners and crossings, when a zero has grown 2.9 to
+3.2 Np from the crossing with the trim that the growth bench finds. The comparator's latch holds the decision until the
 falling edge of ``clk``, 25 ns after the rising one, where a kit flip-flop
 registers it on ``data``. The low phase of ``clk`` quenches the tank.
 
@@ -113,7 +114,7 @@ registers it on ``data``. The low phase of ``clk`` quenches the tank.
      - 3
      - ns
    * - strobe (comparator decision)
-     - 5.6 to 8.9
+     - 5.7 to 9.1
      - ns
    * - data valid, falling edge of clk plus the flip-flop's delay
      - 25
@@ -176,9 +177,47 @@ and read the envelope's growth from its least value after the edge to the
 strobe. Growth rises with the code by 0.15 to 0.5 Np a code, so two or
 three trials, interpolated, find the two adjacent codes that bracket 3 Np,
 and the nearer of the two is kept. The window that reception needs is 2.5
-to 3.5 Np. The codes that the benches found are in the table below; the
+to 3.5 Np. The codes that the growth bench found are in the table below
+(doc/runs, growth-crossings, schematic cells with the core extracted). The
 top codes are meant for the 3.494 GHz band, which is later work, and at
 1.08 V, 105 C the DAC's base source leaves saturation from code 26 on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Growth to the strobe (Np)
+   * - tt_1p20V_25C
+     - 5
+     - 3.23
+   * - ss_1p08V_105C
+     - 11
+     - 3.09
+   * - ss_1p08V_m40C
+     - 9
+     - 3.16
+   * - ff_1p32V_m40C
+     - 3
+     - 2.96
+   * - ss, 1.32 V, -40 C
+     - 5
+     - 3.08
+   * - ff, 1.08 V, 105 C
+     - 7
+     - 3.11
+   * - ff, 1.32 V, 105 C
+     - 3
+     - 3.10
+   * - ss_1p08V_105C, fast passives
+     - 15
+     - 3.07
+   * - ff_1p32V_m40C, slow passives
+     - 3
+     - 2.88
+
+A code moves the growth by 0.15 Np (slow hot corner with fast passives)
+to 0.5 Np (typical and fast corners).
 
 Performance
 -----------
@@ -221,39 +260,59 @@ Sensitivity and bit error rate
 ------------------------------
 
 The real-number model gives the bit error rate. Its command bench
-simulates the LNA, the S2D, the tank and bank, the quench, the detector and
-the comparator at the corner, fits the model's parameters, and runs the
-model in Icarus. The zero is Rayleigh and the one Rician at the strobe, and
-the noise is the input-referred density from .noise of the chain at its
-pre-bias (0.72 nV/rtHz at the matched input at tt_1p20V_25C), so the BER
-is an estimate from .noise and is computed from the model's distributions.
-4000 simulated bits at each input level check the computed curve. Average
-input power counts a Gaussian pulse of sigma 0.966 ns (amplitude) with 50%
-ones at 10 Mb/s, so the specification's 5 mV peak is -56.7 dBm.
+simulates the LNA, the S2D, the tank and bank, the quench at its own trim,
+the detector and the comparator at the corner, fits the model's
+parameters, and runs the model in Icarus. The zero is Rayleigh and the one
+Rician at the strobe, and the noise is the input-referred density from
+.noise of the chain at its pre-bias, so the BER is an estimate from .noise
+and is computed from the model's distributions. 4000 simulated bits at each
+input level check the computed curve. Average input power counts a
+Gaussian pulse of sigma 0.966 ns (amplitude) with 50% ones at 10 Mb/s, so
+the specification's 5 mV peak is -56.7 dBm. The model filters the signal
+by the LNA's resonance, takes the one's compression near the trip from
+weak pulses, and delays the detector by its own lag at the strobe's growth
+rate.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model)
+   * - Figure (model, run of commit c8ebf28)
      - tt_1p20V_25C
      - ss_1p08V_105C
      - ss_1p08V_m40C
      - ff_1p32V_m40C
+   * - trim code found by the model's bench
+     - 5
+     - 11
+     - 9
+     - 3
    * - BER at -60 dBm average
-     - 3.3e-8
-     - below 1e-200
-     - below 1e-100
-     - 4.6e-4
+     - 2.1e-10
+     - 4.7e-12
+     - 9.3e-9
+     - 4.9e-20
    * - sensitivity, BER 1e-3 (dBm average)
-     - -84.7
-     - -70.0
-     - -74.8
-     - -83.2
+     - -82.3
+     - -81.8
+     - -83.7
+     - -79.5
 
-At the typical and fast corners the curve flattens above about -82 dBm.
-There a zero that starts from noise sometimes passes the threshold, because
-a zero grows 3 to 3.6 Np to the strobe at these corners. The floor is
-4.6e-4 at ff_1p32V_m40C.
+The trim brought the slow hot corner from -70.0 to -81.8 dBm, and the
+fast cold corner's floor of 4.6e-4 at -60 dBm is gone, since a zero now
+grows about 3 Np to the strobe there in place of 3.6 Np.
+
+The model was checked against the transistors at ff_1p32V_m40C and
+ss_1p08V_105C (``make model-zeros model-sensitivity``, doc/runs,
+model-zeros and model-sensitivity). A run of 28 zeros puts their Rayleigh
+sigma at the strobe at 18.5 and 30.3 mV at a 20 ps step, but a rerun of
+eight bits at 5 ps with the same seeded noise reads zeros 1.7 to 2 times
+larger, which brings the fast corner near the model's 31.4 mV. No zero was
+read as a one. At the model's sensitivity input every bit of 10110010 was
+received at both corners, and at ss_1p08V_105C the ones' miss probability
+agrees with the model (0.0048 against 0.0058). At ff_1p32V_m40C the model
+puts a weak one 12% above the transistors, and its miss probability is
+0.007 against about 0.3 from four ones, so the fast corner's sensitivity
+is optimistic by about 1 dB (see What stays open).
 
 .. image:: plots/ber.png
 
@@ -352,19 +411,26 @@ extraction-views), a shift larger than the bank's range.
 What stays open
 ---------------
 
-- The growth of a zero from the conductance crossing to the strobe misses
-  its lower bound of 2 Np at the slow corners (1.18 Np at ss_1p08V_105C and
-  1.43 Np at ss_1p08V_m40C). Three recorded attempts showed it out of reach
-  with a plateau that follows the constant-gm reference, because the
-  reference does not track the pair's critical current. Reception is not
-  affected at the slow corners, where the detector step is 67 to 73 mV.
-- A -10 dBm tone moves a zero's detector level by more than one offset
-  sigma at tt_1p20V_25C and ff_1p32V_m40C (up to 2.5 sigma at the fast
-  corner), though the zero keeps at least 7 offset sigma below the trip
-  point at every corner.
-- Every block but the oscillator core is simulated as its schematic. The
-  LNA, S2D, quench, detector, comparator, bias and the kit-cell logic are
-  not drawn.
+- At code 31 the trim DAC's sources are 64 mV short of saturation at
+  ss_1p08V_105C, because the tail master's Vgs reaches 0.9 V there. The
+  codes that the 3.993 GHz band needs at that corner are 10 to 15. The top
+  codes are for the 3.494 GHz band, whose tail segment is later work.
+- A 100 ns brown-out to 0.5 V with ``en`` high does not reset the
+  sequencer, because the reference keeps running at about a tenth of its
+  current there. The first quench pulse then comes 46 ns before the bias
+  settles again at ss_1p08V_m40C (powerup bench). A supply-referenced
+  detector is needed.
+- A -10 dBm tone at 4.6 to 5.0 GHz is read as a one or leaves the zero
+  less than four offset sigma below the trip (doc/runs, sweep-interferer).
+  The tone lies in the tank's own differential band there, so front-end
+  selectivity is needed. 5.2 GHz and above hold.
+- Every block but the oscillator core is simulated as its schematic.
 - The bit error rate and the sensitivity come from the model with noise
   estimated from .noise. ngspice has no periodic noise analysis, and the
-  transistor benches add seeded input noise of the same density.
+  transistor benches add seeded input noise of the same density. At
+  ff_1p32V_m40C the model puts a weak one's envelope at the strobe about
+  12% above the transistors, so its miss probability at the sensitivity
+  input is 0.007 against about 0.3 on the transistors (doc/runs,
+  model-sensitivity).
+- The 3.494 GHz band and the on-chip calibration of the bank code and the
+  trim are later work.

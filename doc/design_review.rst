@@ -306,7 +306,14 @@ calibration, which are not built yet.
      - A -10 dBm tone at 5.2 GHz lifted a zero to 3.4 offset sigma below
        the trip at tt_1p20V_25C and 3.2 sigma at ff_1p32V_m40C.
      - medium
-     - See the interferer bench's rows and the sweep record.
+     - 5.2 GHz is a third tone of the interferer bench, which holds four
+       offset sigma there at every corner with the trim. The searches run
+       with the tone, pulse and ripple off. Runs with the detector and
+       comparator alone showed the lift to follow the tank's differential
+       swing, not its common mode. From 4.6 to 5.0 GHz the tone lies in
+       the tank's own band and a zero is lifted past the margin, or read
+       as a one, at tt_1p20V_25C and ff_1p32V_m40C. That needs front-end
+       selectivity and is open.
      - Interferer bench at 2.4, 5.2 and 5.8 GHz at every corner. make
        sweep-interferer from 4.6 to 6 GHz at tt_1p20V_25C and
        ff_1p32V_m40C (doc/runs, sweep-interferer).

@@ -16,6 +16,8 @@ SOURCE = {
     "growth": "transistors, core extracted",
     "powerdown": "transistors, core extracted",
     "startup": "transistors, core extracted",
+    "powerup": "transistors, core extracted",
+    "trim_dac": "transistors, core extracted",
     "interferer": "transistors, core extracted",
     "offset": "transistors, schematic",
     "detector": "transistors, schematic",

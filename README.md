@@ -77,82 +77,85 @@ bit error rate and the sensitivity. `doc/datasheet.rst` is the datasheet.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-8221fb2 with an empty HOME: 26.8 minutes of wall time on 8 cores, two of
-which another simulation held for most of the run, and 170 CPU-minutes.
-It exited 0 with 105 tests passed, SIGNOFF PASS for the drawn core and
-SIGNOFF OPEN for the receiver, whose one open row is below. The oscillator core is simulated as
-its extraction (capacitance only, fingers folded into multi-finger devices)
-wherever it appears, and every other block as its schematic with estimated
-wire loads. Rows on the model come from the real-number model, fitted at
-the same corner. `doc/datasheet.rst` has every row at each corner.
+c8ebf28 with an empty HOME, on 8 cores that other simulations of this work
+shared for part of the run: @CIWALL@ minutes of wall time and @CICPU@
+CPU-minutes. It exited @CIEXIT@ with @TESTS@ tests passed, @OSCVERDICT@ for
+the drawn core and @REBEQVERDICT@ for the receiver, whose open items are
+below. The oscillator core is simulated as its extraction (capacitance
+only, fingers folded into multi-finger devices) wherever it appears, and
+every other block as its schematic with estimated wire loads. Rows on the
+model come from the real-number model, fitted at the same corner.
+`doc/datasheet.rst` has every row at each corner.
 
 | Row | Limit | tt_1p20V_25C | ss_1p08V_105C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|---|
-| receive, bits of 10110010 | 8 | 8 | 8 | 8 | 8 |
-| average power (mW) | at most 16, typical | 9.66 | | | |
-| detector step, one less zero (mV) | 4 offset sigma | 143.7 | 72.7 | 66.9 | 176.6 |
-| comparator offset sigma, 30 samples (mV) | (stretch) | 2.31 | 2.27 | 1.73 | 2.48 |
-| step over offset sigma | at least 4 | 62.2 | 32.0 | 38.6 | 71.2 |
+| receive, bits of 10110010 | 8 | @RXBITS@ |
+| average power (mW) | at most 16, typical | @RXPOWER@ |
+| detector step, one less zero (mV) | 4 offset sigma | @RXSTEP@ |
+| comparator offset sigma, 30 samples (mV) | (stretch) | @SIGMA@ |
+| step over offset sigma | at least 4 | @STEPSIGMA@ |
 | front-end gain, quenched off (dB) | at least 24 | 31.3 | 28.7 | 27.3 | 30.4 |
 | worst S11, 3.75 to 4.25 GHz (dB) | at most -8 | -24.9 | -21.2 | -16.3 | -23.5 |
-| best code's error from 3.993 GHz (MHz) | at most 10 | 1.4 | 3.2 | 3.3 | 3.3 |
-| largest bank step (MHz) | at most 15 | 12.0 | 11.6 | 11.7 | 12.3 |
-| bank range (MHz) | at least 600 | 650 | 629 | 638 | 655 |
-| power-down current, 1.32 V, 105 C, fast (uA) | at most 5 | | | | 4.06 |
-| bias start-up (ns) | at most 200 | 115 | 128 | 138 | 100 |
+| best code's error from 3.993 GHz (MHz) | at most 10 | 2.6 | 1.8 | 4.4 | 3.8 |
+| largest bank step (MHz) | at most 15 | 11.9 | 12.2 | 12.1 | 12.3 |
+| bank range (MHz) | at least 600 | 649 | 628 | 640 | 654 |
+| power-down current, 1.32 V, 105 C, fast (uA) | at most 5 | | | | 4.57 |
+| bias start-up (ns) | at most 200 | 115 | 128 | 139 | 100 |
 | model against transistors, front-end gain (dB) | at most 2 | 0.13 | 0.26 | 0.18 | 0.05 |
-| model BER at -60 dBm (stretch) | at most 1e-3 | 3.3e-8 | 3e-296 | 1e-151 | 4.6e-4 |
+| model BER at -60 dBm (stretch) | at most 1e-3 | 2.1e-10 | 4.7e-12 | 9.3e-9 | 4.9e-20 |
 | sequencer bench failures, reset unknowns | 0 | 0, 0 | | | |
-| sequencer setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 78.34, 0.114 | | | |
+| sequencer setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 23.90, 0.100 | | | |
 | sequencer route violations | 0 | 0 | | | |
 
-The project holds rows of its own on the decision timing, headroom,
-power-down, the model and the interferer of design review R17:
+The project holds rows of its own on the regeneration trim, decision
+timing, wake-up, headroom, power-down, the model and the interferer:
 
 | Row | Limit | tt_1p20V_25C | ss_1p08V_105C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|---|
-| strobe after the clk edge (ns) | 5 to 12 | 7.09 | 8.92 | 8.89 | 5.64 |
-| growth of a kicked zero to the strobe (Np) | 2 to 4 | 3.02 | **1.18** | **1.43** | 3.59 |
-| decay of a one over the low phase (Np) | at least 9 | 37.0 | 38.8 | 39.5 | 34.1 |
-| tail current in the gain bench (uA) | at most 13 | 0.07 | 0.32 | 0.00 | 0.07 |
-| detector headroom, ib 25 to 80 uA (mV) | at least 0 | 157.6 | 43.5 | 26.1 | 176.2 |
-| comparator input pair headroom (mV) | at least 0 | 318.6 | 239.5 | 335.6 | 389.2 |
-| S2D headroom (mV) | at least 0 | 50.7 | 43.0 | 27.4 | 53.5 |
-| strobe with en low (mV) | at most 100 | 0.00 | 0.00 | 0.00 | 0.00 |
-| model front-end gain (dB) | at least 24 | 31.2 | 28.4 | 27.1 | 30.5 |
-| bits under a -10 dBm tone at 2.4 and 5.8 GHz | 4 | 4 | 4 | 4 | 4 |
-| zero under the tone, worst (mV) | (for the margin) | 4.06 | 1.26 | 1.97 | 15.37 |
-| comparator trip point (mV) | (for the margin) | 32.8 | 31.9 | 23.0 | 33.2 |
-| trip less zero over offset sigma | at least 4 | 12.5 | 13.5 | 12.1 | 7.2 |
+| trim code found by the growth bench | (printed) | 5 | 11 | 9 | 3 |
+| growth of a kicked zero to the strobe (Np) | 2.5 to 3.5 | 3.23 | 3.09 | 3.16 | 2.96 |
+| growth at ff, 105 C, 1.08 and 1.32 V; at ss, -40 C, 1.32 V (Np) | 2.5 to 3.5 | | | 3.08 (code 5) | 3.13 (code 7), 3.08 (code 3) |
+| strobe after the clk edge (ns) | 5 to 12 | 7.19 | 9.07 | 9.04 | 5.72 |
+| trim DAC, least step less one mean step (LSB) | at least -0.9 | -0.50 | -0.77 | -0.48 | -0.13 |
+| trim DAC sources at code 31 (mV) | at least 0 | 194.1 | **-63.8** | 191.8 | 414.9 |
+| strobe before the first clk_q pulse (mV) | at most 100 | @WAKE@ |
+| bias_ok after en (ns) | at most 90 | 0.79 | 1.21 | 1.24 | 0.56 |
+| first clk_q pulse after the bias settles, power-up (ns) | at least 0 | 277 | | 346 | |
+| the same after a brown-out to 0.5 V (ns) | at least 0 | **-38.7** | | **-46.0** | |
+| decay of a one over the low phase (Np) | at least 9 | @DECAY@ |
+| model sensitivity, BER 1e-3 (dBm) | at most -75 | -82.3 | -81.8 | -83.7 | -79.5 |
+| model BER at -60 dBm | at most 1e-6 | 2.1e-10 | 4.7e-12 | 9.3e-9 | 4.9e-20 |
+| bits under a -10 dBm tone at 2.4, 5.2 and 5.8 GHz | 6 | @INTBITS@ |
+| worst zero under the tone (mV) | (for the margin) | @INTZERO@ |
+| trip less zero over offset sigma | at least 4 | @INTMARGIN@ |
 
-At the fast process and 105 C the strobe comes 5.71 ns after the edge at
-its earliest, and the S2D keeps 18.1 mV of headroom. The drawn core passes
-the kit's DRC deck with no error and matches its schematic in LVS; its own
-configuration, `signoff/osc_core.toml`, adds a bank range row on the core
-alone. Growth at the slow corners misses its lower bound after three
-recorded attempts (`doc/attempts/`), and the row carries them as
-out_of_reach. A plateau high enough to meet it at the slow corners lets
-zeros grow past 4 Np at typical and fast, where the first such run read two
-zeros as ones.
+Growth, strobe, trim and model figures are from the same run. The DAC's
+sources leave saturation at code 31 at the slow hot corner, and a brown-out
+to 0.5 V does not reset the sequencer; both stand in `signoff/pending`
+with the interferer from 4.6 to 5.0 GHz and the model's weak ones at the
+fast corner, which are checked by make targets and have no CI row.
 
-The four planted faults and what catches them:
+The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | strobe_divider_swapped | the strobe divider's legs swapped (0.4 vdd) | strobe_delay_fast_hot |
-| s2d_mirror_reference_wide | the S2D tail mirror's reference drawn ten times wide | model_front_end_gain (the model's gain falls to 12.7 to 16.7 dB) |
+| s2d_mirror_reference_wide | the S2D tail mirror's reference drawn ten times wide | model_front_end_gain |
 | mim_strap_wrong_side | a bank MIM strapped to the wrong stack in the drawn core | LVS of signoff/osc_core.toml |
 | sequencer_quench_gate_and | the quench clock gate replaced by a plain AND | sequencer_bench (34 failed checks in a separate run of the patched copy) |
 | trim_bits_swapped | the gate labels of trim bits 3 and 4 swapped at the DAC's inverters | trim_monotonic (the plateau falls by 15 units from code 15 to 16) |
 
-The review sweeps and the corner crossings were run with the short receive
-deck (two bits from an enabled operating point) where a receiver is needed.
-Their results, failures too, are in `doc/runs/`, each file with the command
-and commit that made it. The pulse-centre sweep was rerun on this design:
-both bits are right with the pulse centred 1 to 7 ns after the edge at
-tt_1p20V_25C, 1 to 8 ns at both slow corners and 1 to 6 ns at
-ff_1p32V_m40C. The other sweeps were last run on the design before the
-interferer changes (commits named in each file).
+The long checks of this work are make targets whose results, failures too,
+are in `doc/runs/`, each file with the command and commit that made it:
+the growth bench at the crossings (growth-crossings), the model against
+long zero runs and a run at its sensitivity input (model-zeros,
+model-sensitivity), the interferer from 4.6 to 6 GHz (sweep-interferer),
+a 5 ns en drop inside a window (en-drop: data stays within 1.5 mV of vss
+until ready rises again at 825 ns), the two extraction views
+(extraction-views), the power at the corners and crossings
+(power-crossings) and the redrawn schematics against their netlists
+(schematic-redraw). The older sweeps in `doc/runs/` were not rerun on
+this design.
 
 ## Tools
 
