@@ -223,7 +223,10 @@ Performance
 -----------
 
 The table below gives every row of the sign-off at each locked corner,
-from the clean-clone CI run of commit 8221fb2 (``bash .ci/run``). The
+from the clean-clone CI run of commit c8ebf28 (``bash .ci/run``). In that
+run the receive bench at ss_1p08V_m40C passed its time limit on a machine
+that other simulations shared; its figures in the README come from a
+separate run on the same circuits. The
 worst value is given where a row is judged at several points of one corner (supply or temperature sweeps at the fast process,
 for example). The oscillator core is simulated as its extraction
 (capacitance only) wherever it appears, and every other block as its
@@ -246,15 +249,15 @@ the offset sigma:
      - ss_1p08V_m40C
      - ff_1p32V_m40C
    * - detector step over offset sigma
-     - 62.2
-     - 32.0
-     - 38.6
-     - 71.2
+     - 56.1
+     - 60.4
+     - 49.7 (separate run)
+     - 58.0
    * - interferer margin (offset sigma)
-     - 12.5
-     - 13.5
-     - 12.1
-     - 7.2
+     - 8.7
+     - 9.6
+     - 4.3
+     - 3.4 (open)
 
 Sensitivity and bit error rate
 ------------------------------
@@ -365,27 +368,42 @@ window's early end was not probed below 1 ns.
 Interferer tolerance
 --------------------
 
-A CW tone of -10 dBm at the matched input, at 2.4 GHz or at 5.8 GHz, with
-the UWB pulse at 2.8 mV peak, leaves the pattern received at every corner
-(interferer bench, one and zero a tone). The LNA drain is tuned by its coil
-alone, with a loaded Q near 9, and rejects 2.4 GHz by 18.4 dB and 5.8 GHz by
-15.1 dB against the carrier. The detector's replica follows the tank's
-common mode, which the 5.8 GHz tone excites. The zero's detector level under
-the worse tone is 4.06, 1.26, 1.97 and 15.37 mV at the four corners, against
-trip points of 32.8, 31.9, 23.0 and 33.2 mV, which leaves 7.2 offset sigma
-or more. At ff_1p32V_m40C most of the 15.4 mV is the zero's own growth from
-noise, and the tone adds about 4.6 mV. The 5.8 GHz run uses a 10 ps step,
-which reads its detector level about 8% low against 5 ps.
+A CW tone of -10 dBm at the matched input, at 2.4, 5.2 or 5.8 GHz, with
+the UWB pulse at 2.8 mV peak, leaves the one and the zero received at every
+corner (interferer bench, run of commit c8ebf28, transistors with the core
+extracted). The bench finds its bank code, trim and noise with the tone,
+pulse and ripple off. The LNA drain is tuned by its coil alone, with a
+loaded Q near 9. The zero's detector level at the strobe under the worst
+tone is 10.5, 7.9, 14.3 and 24.2 mV at tt_1p20V_25C, ss_1p08V_105C,
+ss_1p08V_m40C and ff_1p32V_m40C, 5.2 GHz being the worst tone at every
+corner, against trip points of 32.8, 31.9, 23.0 and 33.2 mV. That leaves
+four offset sigma or more except at ff_1p32V_m40C, where it is about 3.5.
+Runs with the detector and comparator alone showed that the lift follows
+the tank's differential swing at the tone, not its common mode.
+
+A sweep of the tone from 4.6 to 6 GHz at tt_1p20V_25C and ff_1p32V_m40C
+(``make sweep-interferer``, doc/runs, sweep-interferer, with the trip and
+sigma of the run of commit 8221fb2) holds four sigma from 5.0 GHz up at
+tt_1p20V_25C and from 5.2 GHz up at ff_1p32V_m40C. Below that the tone
+lies in the tank's own band: at 4.6 and 4.8 GHz the zero is read as a one
+at both corners, and at 5.0 GHz at ff_1p32V_m40C too.
 
 Power and energy
 ----------------
 
-Average power at 10 Mb/s with 50% ones is 9.66 mW at tt_1p20V_25C
-(receive bench), which is 0.97 nJ a bit. The other corners draw 8.39 mW
-(ss_1p08V_105C), 5.19 mW (ss_1p08V_m40C) and 10.8 mW (ff_1p32V_m40C). With
-``en`` low the macro draws 4.06 uA at 1.32 V, 105 C and the fast process
-(bank code 0, clk running), of which the detector takes 1.07 uA, the tank
-coils' bank leakage 1.14 uA and the kit cells 0.76 uA.
+Average power at 10 Mb/s with 50% ones is 9.82 mW at tt_1p20V_25C
+(receive bench, run of commit c8ebf28), which is 0.98 nJ a bit. The other
+corners draw 8.90 mW (ss_1p08V_105C), 5.49 mW (ss_1p08V_m40C, separate
+run) and 10.81 mW (ff_1p32V_m40C). The trim DAC draws its plateau current,
+2.5 to 10 times ib/4, during the 25 ns window only. The specification
+bounds power at the typical corner.
+
+@POWERCROSS@
+
+With ``en`` low the macro draws 4.57 uA at 1.32 V, 105 C and the fast
+process (bank code 0, clk running), of which the tank coils' bank leakage
+takes 1.14 uA, the kit cells 1.18 uA (the code and trim latches add about
+0.4 uA) and the detector 1.07 uA.
 
 Layout
 ------

@@ -507,3 +507,18 @@ CPU time over budget again
    trip point), and the power-down transient was shortened from 1.5 to
    0.9 us (the same currents).
 
+CPU time over budget a third time
+   The whole run of commit c8ebf28 took 308 CPU-minutes and 64.7 minutes on
+   8 cores that other simulations shared, against 180 CPU-minutes and 30
+   minutes. The receive bench went from about 16 to 45 to 60 CPU-minutes a
+   corner on the shared machine: the sequencer grew from about 140 to about
+   410 transistors with the code and trim latches and the reset logic, and
+   each trial of the trim search simulates the whole receiver (about a
+   minute each, three or four trials). The interferer bench runs three
+   tones and its own searches (about 8 CPU-minutes a corner), and the
+   powerup and trim DAC benches and a fifth fault are new. The receive at
+   ss_1p08V_m40C passed its 60-minute limit; the limit is now 90 minutes.
+   Not mended yet. A 50 ps step limit for the receive transient, whose
+   noise breakpoints already hold the steps to 50 ps after 390 ns, was
+   started as a check and stopped before it ended.
+

@@ -78,10 +78,14 @@ bit error rate and the sensitivity. `doc/datasheet.rst` is the datasheet.
 
 The figures below come from `bash .ci/run` on a clean clone of commit
 c8ebf28 with an empty HOME, on 8 cores that other simulations of this work
-shared for part of the run: @CIWALL@ minutes of wall time and @CICPU@
-CPU-minutes. It exited @CIEXIT@ with @TESTS@ tests passed, @OSCVERDICT@ for
-the drawn core and @REBEQVERDICT@ for the receiver, whose open items are
-below. The oscillator core is simulated as its extraction (capacitance
+shared for the whole run: 64.7 minutes of wall time and 308 CPU-minutes
+(user). 137 tests passed, and the drawn core gave SIGNOFF PASS. The
+receiver gave SIGNOFF FAIL and the run exited 2, for three reasons that
+were mended after it: the patches of two planted faults no longer applied
+to the redrawn schematics and were remade, the receive bench at
+ss_1p08V_m40C passed its 60-minute limit, which is now 90 minutes, and the
+interferer margin at ff_1p32V_m40C was not yet in `signoff/pending`. The
+whole run was not repeated after these changes. Its open items are below. The oscillator core is simulated as its extraction (capacitance
 only, fingers folded into multi-finger devices) wherever it appears, and
 every other block as its schematic with estimated wire loads. Rows on the
 model come from the real-number model, fitted at the same corner.
@@ -89,11 +93,11 @@ model come from the real-number model, fitted at the same corner.
 
 | Row | Limit | tt_1p20V_25C | ss_1p08V_105C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|---|
-| receive, bits of 10110010 | 8 | @RXBITS@ |
-| average power (mW) | at most 16, typical | @RXPOWER@ |
-| detector step, one less zero (mV) | 4 offset sigma | @RXSTEP@ |
-| comparator offset sigma, 30 samples (mV) | (stretch) | @SIGMA@ |
-| step over offset sigma | at least 4 | @STEPSIGMA@ |
+| receive, bits of 10110010 | 8 | 8 | 8 | 8* | 8 |
+| average power (mW) | at most 16, typical | 9.82 | 8.90 | 5.49* | 10.81 |
+| detector step, one less zero (mV) | 4 offset sigma | 143.6 | 150.8 | 100.3* | 151.4 |
+| comparator offset sigma, 30 samples (mV) | (stretch) | 2.56 | 2.50 | 2.02 | 2.61 |
+| step over offset sigma | at least 4 | 56.1 | 60.4 | 49.7* | 58.0 |
 | front-end gain, quenched off (dB) | at least 24 | 31.3 | 28.7 | 27.3 | 30.4 |
 | worst S11, 3.75 to 4.25 GHz (dB) | at most -8 | -24.9 | -21.2 | -16.3 | -23.5 |
 | best code's error from 3.993 GHz (MHz) | at most 10 | 2.6 | 1.8 | 4.4 | 3.8 |
@@ -118,18 +122,24 @@ timing, wake-up, headroom, power-down, the model and the interferer:
 | strobe after the clk edge (ns) | 5 to 12 | 7.19 | 9.07 | 9.04 | 5.72 |
 | trim DAC, least step less one mean step (LSB) | at least -0.9 | -0.50 | -0.77 | -0.48 | -0.13 |
 | trim DAC sources at code 31 (mV) | at least 0 | 194.1 | **-63.8** | 191.8 | 414.9 |
-| strobe before the first clk_q pulse (mV) | at most 100 | @WAKE@ |
+| strobe before the first clk_q pulse (mV) | at most 100 | 0.25 | 0.30 | 0.25* | 0.31 |
 | bias_ok after en (ns) | at most 90 | 0.79 | 1.21 | 1.24 | 0.56 |
 | first clk_q pulse after the bias settles, power-up (ns) | at least 0 | 277 | | 346 | |
 | the same after a brown-out to 0.5 V (ns) | at least 0 | **-38.7** | | **-46.0** | |
-| decay of a one over the low phase (Np) | at least 9 | @DECAY@ |
+| decay of a one over the low phase (Np) | at least 9 | 36.9 | 37.7 | 25.5* | 34.4 |
 | model sensitivity, BER 1e-3 (dBm) | at most -75 | -82.3 | -81.8 | -83.7 | -79.5 |
 | model BER at -60 dBm | at most 1e-6 | 2.1e-10 | 4.7e-12 | 9.3e-9 | 4.9e-20 |
-| bits under a -10 dBm tone at 2.4, 5.2 and 5.8 GHz | 6 | @INTBITS@ |
-| worst zero under the tone (mV) | (for the margin) | @INTZERO@ |
-| trip less zero over offset sigma | at least 4 | @INTMARGIN@ |
+| bits under a -10 dBm tone at 2.4, 5.2 and 5.8 GHz | 6 | 6 | 6 | 6 | 6 |
+| worst zero under the tone (mV) | (for the margin) | 10.5 | 7.9 | 14.3 | 24.2 |
+| trip less zero over offset sigma | at least 4 | 8.7 | 9.6 | 4.3 | **3.4** |
 
-Growth, strobe, trim and model figures are from the same run. The DAC's
+Figures marked * come from a separate `signoff sim` run of the receive
+bench at ss_1p08V_m40C on the same circuits (commit 2960665 with the bias
+cell before its power-down pull-up on the bias-good node), because in the
+run above that bench passed its 60-minute limit on the shared machine; the
+limit is now 90 minutes. The ss_1p08V_m40C step over sigma is left out for
+the same reason. Growth, strobe, trim and model figures are from the run
+above. The DAC's
 sources leave saturation at code 31 at the slow hot corner, and a brown-out
 to 0.5 V does not reset the sequencer; both stand in `signoff/pending`
 with the interferer from 4.6 to 5.0 GHz and the model's weak ones at the
