@@ -152,7 +152,7 @@ power-crossings: netlists layout
 	done; wait; \
 	{ echo "make power-crossings at commit $$(git rev-parse --short HEAD), short receive deck, one and zero, transistors with the core extracted"; \
 	  for corner in $(POWER_CORNERS); do \
-	    echo "$$corner: $$(grep -o '\(power_mw\|bits_correct\|trim_code\)=[^,]*' build/work/power-$$corner.log | tr '\n' ' ')"; \
+	    echo "$$corner: $$(cat build/work/power-$$corner/spec/receive_short/*/run.log 2>/dev/null | grep -o '^\(power_mw\|bits_correct\|trim_code\) = [^ ]*' | tr '\n' ' ')"; \
 	  done; } | tee $(POWER_LOG)
 
 # EN DROP

@@ -398,7 +398,14 @@ run) and 10.81 mW (ff_1p32V_m40C). The trim DAC draws its plateau current,
 2.5 to 10 times ib/4, during the 25 ns window only. The specification
 bounds power at the typical corner.
 
-@POWERCROSS@
+The short receive deck, a one and a zero over two whole periods, gives
+the same figure at the crossings (``make power-crossings``, doc/runs,
+power-crossings, transistors with the core extracted): 9.84 mW at
+tt_1p20V_25C, 7.86 mW at ss, 1.32 V, -40 C, 12.28 mW at ff, 1.08 V, 105 C,
+10.52 mW at ss_1p08V_105C with fast passives, 8.49 mW at ff_1p32V_m40C
+with slow passives, and at most 18.18 mW at ff, 1.32 V, 105 C, where the
+constant-gm reference carries the S2D's current up with it. Both bits were
+received at every point.
 
 With ``en`` low the macro draws 4.57 uA at 1.32 V, 105 C and the fast
 process (bank code 0, clk running), of which the tank coils' bank leakage

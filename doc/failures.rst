@@ -510,8 +510,8 @@ CPU time over budget again
 CPU time over budget a third time
    The whole run of commit c8ebf28 took 308 CPU-minutes and 64.7 minutes on
    8 cores that other simulations shared, against 180 CPU-minutes and 30
-   minutes. The receive bench went from about 16 to 45 to 60 CPU-minutes a
-   corner on the shared machine: the sequencer grew from about 140 to about
+   minutes. The receive bench went from about 16 CPU-minutes a corner,
+   measured alone, to 35 to 50 in this run: the sequencer grew from about 140 to about
    410 transistors with the code and trim latches and the reset logic, and
    each trial of the trim search simulates the whole receiver (about a
    minute each, three or four trials). The interferer bench runs three
