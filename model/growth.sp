@@ -59,7 +59,7 @@ set edge_time = 5n
 * clk is low at the operating point, so the tail idles at its pre-bias.
 * The ratio of LNA drain to tank voltage is the tank admittance over the
 * S2D transconductance, whose damping G/2C the fit reads without knowing gm.
-* The reset applies the trim that the search left and clears its save list.
+* The reset applies the trim that the search left.
 reset
 ac lin 161 3.6G 4.4G
 let lna_r = real(v(xdut.lna_out))

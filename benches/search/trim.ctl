@@ -157,3 +157,6 @@ echo "trim_trials = $&trim_trials"
 alterparam trim = $&trim_code
 alterparam kick = 0
 alterparam tedge = $edge_time
+
+* The trials' save list would otherwise limit the deck's later analyses.
+delete all
