@@ -39,9 +39,17 @@ bpulse emf 0 v={apk*sin(6.2831853*f0*time)*(exp(-(time-403n)**2/(2*tsig**2)) + e
 + + kick*sin(6.2831853*f0*time)*exp(-(time-tedge+0.5n)**2/(2*0.09e-18))}
 * Devices are silent in transient, so seeded white noise stands in for the
 * front end's own. Its density comes from .noise, so it is an estimate.
-* It starts 10 ns before the first bit, because each of its samples is a
-* time step and the wake-up before that holds no bit.
-vnoise emf2 emf dc 0 trrandom(2 {tnoise} 390n {nsig} 0)
+* It starts 10 ns before the first bit, since the wake-up before that holds
+* no bit. Its samples come from a file (benches/search/noise_samples.ctl)
+* through a filesource, which sets no breakpoint at each sample as trrandom
+* does; at tt_1p20V_25C that halves the time steps after 390 ns. The
+* filesource interpolates between samples, which passes sinc^2(f tnoise)
+* where trrandom's held samples pass sinc, so hold_match scales the rms to
+* give the other decks' density at the carrier.
+.param hold_match={3.14159265*f0*tnoise/sin(3.14159265*f0*tnoise)}
+anoise %vd([emf2 emf]) noise_samples
+.model noise_samples filesource (file="noise.dat" amploffset=[0] amplscale=[{nsig*hold_match}]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
 vac emf3 emf2 dc 0 ac 1
 rsrc emf3 rf_in 50
 
@@ -58,6 +66,9 @@ set wr_vecnames
 option reltol=1e-4
 
 * CODE, TRIM AND NOISE
+let noise_from = 390n
+let noise_until = 1200n
+.include benches/search/noise_samples.ctl
 * en0 holds the receiver enabled at the searches' operating point, and
 * search keeps ripple edges out of the trim search's growth window.
 alterparam en0=1

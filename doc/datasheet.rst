@@ -126,14 +126,19 @@ Wake-up
 ``en`` enables the bias reference and every analog block at once through a
 kit buffer. The bias cell raises ``bias_ok`` once the reference carries
 about a third of its smallest current, which its start-up circuit brings
-about within 1.3 ns of ``en`` with the supply up. The reference then takes
+about within 1.3 ns of ``en`` with the supply up, and only while the
+supply stands above a sense threshold of about one PMOS Vsg and one NMOS
+Vt (0.94 V at ss, -40 C; 0.69 V at tt, 25 C; 0.59 V at ss, 105 C; from a
+slow supply ramp of the bias cell alone). The reference then takes
 up to 140 ns to settle, and the count below gives it at least three
 periods. The sequencer counts rising edges of ``clk`` from
 ``bias_ok``, through a kit clock gate that is open only while ``en`` is
 high, so no flip-flop toggles in power-down. After the third edge it
 releases the data register and opens a second kit clock gate
 (sg13g2_lgcp_1), whose latch lets the quench clock start with a whole high
-phase at the fourth edge. ``ready`` rises at the falling edge of that first
+phase at the fourth edge. That gate's enable is the release and ``en`` and
+``bias_ok``, so that a supply too low for the release flip-flop's reset
+still closes it. ``ready`` rises at the falling edge of that first
 quench pulse, where the data register takes the first decision.
 
 With ``en`` and ``clk`` rising together at 0 ns, the edges at 100, 200 and
@@ -147,9 +152,11 @@ The count, the release and ``ready`` are held clear while ``en`` or
 ``bias_ok`` is low, so a power-up with ``en`` high, or a supply loss that
 stops the reference, starts the sequence again from the beginning, and no
 quench pulse comes before the bias has settled. ``data`` stays low until
-the release. A 100 ns brown-out to 0.5 V is not caught, because the
-reference keeps running at a tenth of its current there (see What stays
-open).
+the release. A 100 ns brown-out to 0.5 V with ``en`` high takes
+``bias_ok`` low through the supply sense, and the first quench pulse after
+it comes 351 ns after the bias has settled again at ss_1p08V_m40C and
+360 ns after at tt_1p20V_25C (powerup bench, schematic, `signoff sim` runs
+of this change).
 
 When ``en`` falls, the bias and every block power down at once, and the
 count, the release and ``ready`` clear. A quench pulse in progress ends
@@ -440,11 +447,6 @@ What stays open
   ss_1p08V_105C, because the tail master's Vgs reaches 0.9 V there. The
   codes that the 3.993 GHz band needs at that corner are 10 to 15. The top
   codes are for the 3.494 GHz band, whose tail segment is later work.
-- A 100 ns brown-out to 0.5 V with ``en`` high does not reset the
-  sequencer, because the reference keeps running at about a tenth of its
-  current there. The first quench pulse then comes 46 ns before the bias
-  settles again at ss_1p08V_m40C (powerup bench). A supply-referenced
-  detector is needed.
 - A -10 dBm tone at 4.6 to 5.0 GHz is read as a one or leaves the zero
   less than four offset sigma below the trip (doc/runs, sweep-interferer).
   The tone lies in the tank's own differential band there, so front-end

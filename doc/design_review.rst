@@ -271,9 +271,8 @@ calibration, which are not built yet.
        that compares Iref/4 with a weak pull-up.
      - The reset test runs with en high from time zero, on the RTL and the
        gate-level netlist. The powerup bench ramps vdd with en high and clk
-       running (row powerup_release). A 100 ns brown-out to 0.5 V is not
-       caught, since the reference still runs there (row brownout_release,
-       pending, and T7).
+       running (row powerup_release), and its 100 ns brown-out to 0.5 V
+       (row brownout_release, T7).
    * - R24
      - An en drop inside a window let data take a random bit while ready
        was low, and the model cleared its decision when en fell.
@@ -374,5 +373,10 @@ calibration, which are not built yet.
    * - T7
      - No real supply-dip reset: the detector's trip falls with vdd.
      - low
-     - Open. A supply-referenced detector is needed.
-     - The powerup bench's brown-out case, row brownout_release.
+     - A supply sense in the bias cell (PMOS diode on an Iref/32 sink,
+       gating the detector's pull-down) takes bias_ok low below about
+       Vsg + Vtn, 0.94 V at ss, -40 C and 0.69 V at tt; the quench clock
+       gate's enable also takes awake, since at 0.5 V the release
+       flip-flop's reset did not pass.
+     - The powerup bench's brown-out case, row brownout_release, and the
+       fault bias_supply_sense_tied.

@@ -326,9 +326,23 @@ Brown-out not caught
    A 100 ns dip of the supply to 0.5 V with en high leaves the reference
    running at about a tenth of its current, and the bias-good detector's
    pull-up is too weak to tell at 0.5 V. The sequencer is not reset, and a
-   clk_q pulse comes before the bias settles again. A detector referred to
-   the supply is needed. The powerup bench keeps the case as the row
-   brownout_release, which is pending.
+   clk_q pulse comes before the bias settles again. The powerup bench keeps
+   the case as the row brownout_release. Fix: a supply sense in the bias
+   cell, a PMOS diode (vsen = vdd - Vsg) on an Iref/32 sink, whose node
+   gates an NMOS in series with the detector's pull-down, so bias_ok falls
+   below about Vsg + Vtn (0.94 V at ss, -40 C). The first sizes (sink
+   Iref/16, gate 2u) put that threshold at 1.00 V at ss, -40 C, 65 mV
+   under the lowest supply less the ripple, and were lowered.
+
+Brown-out reset lost in the flip-flop
+   With the supply sense in place bias_ok fell in the dip, but at 0.5 V and
+   ss, -40 C the release flip-flop's reset did not pass through it in the
+   100 ns, the quench clock gate's latch kept its enable, and a clk_q pulse
+   came at 822 ns with the supply at 0.65 V on its way back, 46 ns before
+   the bias settled. Fix: the gate's enable is release and awake (a kit
+   AND), since the single gate of awake had fallen; the pulse in progress
+   still ends with clk. The first pulse after the dip then comes 351 ns
+   after the bias settles (powerup bench, schematic).
 
 Interferer
 ----------
@@ -521,4 +535,27 @@ CPU time over budget a third time
    Not mended yet. A 50 ps step limit for the receive transient, whose
    noise breakpoints already hold the steps to 50 ps after 390 ns, was
    started as a check and stopped before it ended.
+
+CPU time over budget a fourth time
+   The CI run of commit 6cd98cd took 61 minutes of wall time. Measured
+   alone at tt_1p20V_25C (`signoff sim`, two runs at once on 8 cores), the
+   receive bench took 1430 s of CPU: about 120 s in the code and trim
+   searches and the rest in the 1200 ns transient. Two changes were tried
+   on that bench:
+
+   - a 50 ps step limit: 1205 s, the same 8 bits and power, but a detector
+     step of 138.3 mV against 143.6 mV, outside the 1% that the 20 ps
+     limit was chosen for; not kept;
+   - the seeded noise from a sample file through a filesource in place of
+     trrandom, whose every sample is a breakpoint that cuts the next step
+     to a tenth and drops the integration to first order: the time points
+     after 390 ns fell from about 10200 to 5900 every 100 ns, and the run
+     took 1182 s with 8 of 8 bits, 9.83 mW and a 149.3 mV step (a new noise
+     realisation). Kept, with the rms scaled for the interpolation.
+
+   404 of the 682 MOS devices that each time step evaluates are the
+   sequencer's kit cells, 220 of them in the code and trim latches. CI
+   stays over the
+   issue's 30 minutes and 180 CPU-minutes, and the figure is listed in
+   signoff/pending.
 

@@ -19,7 +19,8 @@ module rebeq_sequencer (
 
   logic       count_clk;
   logic       awake;   // en and bias_ok both high
-  logic [1:0] count;   // thermometer of the first two clk edges since awake rose
+  logic [1:0] count;
+  logic       pulse_enable;  // release and awake, the quench gate's enable   // thermometer of the first two clk edges since awake rose
 
   // BIAS ENABLE
   // A kit buffer drives bias_en, so that it is a net of its own and not the
@@ -59,7 +60,14 @@ module rebeq_sequencer (
   // latch keeps its enable until clk falls. The clk_q pulse in progress then
   // ends with clk, at its normal width, and no pulse follows. Cutting it
   // short would give the quench and the comparator a runt.
-  sg13g2_lgcp_1 quench_gate (.GCLK(clk_q), .CLK(clk), .GATE(\release ));
+  //
+  // The latch takes release and awake, not release alone. In a brown-out the
+  // supply can sit too low for release's reset to pass through the
+  // flip-flop, while the single gate of awake still falls; the latch then
+  // opens in the next low phase with its enable low, and no pulse follows
+  // when the supply comes back.
+  sg13g2_and2_1 quench_enable (.X(pulse_enable), .A(\release ), .B(awake));
+  sg13g2_lgcp_1 quench_gate (.GCLK(clk_q), .CLK(clk), .GATE(pulse_enable));
 
   // READY
   // ready rises on the first clk_q fall after release, where the data

@@ -117,7 +117,8 @@ N 2940 -430 2940 -260 {lab=bdet}
 N 2940 -260 2940 -90 {lab=bdet}
 N 2940 -260 2990 -260 {lab=bdet}
 N 2990 -260 3040 -260 {lab=bdet}
-N 2940 -30 2940 160 {lab=vss}
+N 2940 -30 2940 30 {lab=bsrc}
+N 2940 90 2940 160 {lab=vss}
 N 3120 -460 3040 -460 {lab=bdet}
 N 3040 -460 3040 -260 {lab=bdet}
 N 3040 -260 3040 -60 {lab=bdet}
@@ -242,3 +243,27 @@ C {lab_pin.sym} 2800 -390 0 1 {name=l901 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2760 -360 0 0 {name=l902 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2800 -330 0 1 {name=l903 sig_type=std_logic lab=bdet}
 C {lab_pin.sym} 2800 -360 0 1 {name=l904 sig_type=std_logic lab=vdd}
+T {SUPPLY SENSE} 3520 -680 0 0 0.3 0.3 {}
+T {supply gate, off below Vsg + Vtn:} 2960 100 0 0 0.2 0.2 {}
+T {0.94 V ss cold, 0.69 V tt} 2960 120 0 0 0.2 0.2 {}
+T {diode, Vsg near Vtp} 3640 -500 0 0 0.2 0.2 {}
+T {vsen = vdd - Vsg} 3640 -250 0 0 0.2 0.2 {}
+T {sinks Iref/32, L 4u} 3640 0 0 0 0.2 0.2 {}
+N 3160 -560 3620 -560 {lab=vdd}
+N 3360 160 3620 160 {lab=vss}
+N 3620 -490 3620 -560 {lab=vdd}
+N 3580 -460 3580 -400 {lab=vsen}
+N 3580 -400 3620 -400 {lab=vsen}
+N 3620 -430 3620 -400 {lab=vsen}
+N 3620 -400 3620 -90 {lab=vsen}
+N 3620 -30 3620 160 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -460 0 0 {name=MP16 w=4u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -60 0 0 {name=MN16 w=0.5u l=4u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 60 0 0 {name=MN17 w=4u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 3620 -460 0 1 {name=l905 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 -60 0 0 {name=l906 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 3620 -60 0 1 {name=l907 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 3620 -250 0 1 {name=w908 sig_type=std_logic lab=vsen}
+C {lab_pin.sym} 2900 60 0 0 {name=l909 sig_type=std_logic lab=vsen}
+C {lab_pin.sym} 2940 60 0 1 {name=l910 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2940 0 0 1 {name=w911 sig_type=std_logic lab=bsrc}

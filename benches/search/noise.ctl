@@ -1,5 +1,5 @@
 * SEEDED INPUT NOISE
-* Devices are silent in transient, so the deck's trrandom source of sample
+* Devices are silent in transient, so the deck's seeded source of sample
 * time tnoise and rms nsig stands in for the front end's own noise. Its
 * density is the rms of the input-referred spectrum over the band, from
 * .noise at the current codes. ngspice's own integrated total read it 1.8
