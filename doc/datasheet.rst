@@ -230,10 +230,7 @@ Performance
 -----------
 
 The table below gives every row of the sign-off at each locked corner,
-from the clean-clone CI run of commit c8ebf28 (``bash .ci/run``). In that
-run the receive bench at ss_1p08V_m40C passed its time limit on a machine
-that other simulations shared; its figures in the README come from a
-separate run on the same circuits. The
+from the clean-clone CI run of commit 7fc2c63 (``bash .ci/run``). The
 worst value is given where a row is judged at several points of one corner (supply or temperature sweeps at the fast process,
 for example). The oscillator core is simulated as its extraction
 (capacitance only) wherever it appears, and every other block as its
@@ -286,7 +283,7 @@ rate.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model, run of commit c8ebf28)
+   * - Figure (model, run of commit 7fc2c63)
      - tt_1p20V_25C
      - ss_1p08V_105C
      - ss_1p08V_m40C
@@ -377,14 +374,18 @@ Interferer tolerance
 
 A CW tone of -10 dBm at the matched input, at 2.4, 5.2 or 5.8 GHz, with
 the UWB pulse at 2.8 mV peak, leaves the one and the zero received at every
-corner (interferer bench, run of commit c8ebf28, transistors with the core
+corner (interferer bench, run of commit 7fc2c63, transistors with the core
 extracted). The bench finds its bank code, trim and noise with the tone,
 pulse and ripple off. The LNA drain is tuned by its coil alone, with a
 loaded Q near 9. The zero's detector level at the strobe under the worst
 tone is 10.5, 7.9, 14.3 and 24.2 mV at tt_1p20V_25C, ss_1p08V_105C,
 ss_1p08V_m40C and ff_1p32V_m40C, 5.2 GHz being the worst tone at every
 corner, against trip points of 32.8, 31.9, 23.0 and 33.2 mV. That leaves
-four offset sigma or more except at ff_1p32V_m40C, where it is about 3.5.
+11.1, 12.1, 5.8 and 4.3 offset sigma with that run's 30 mismatch samples
+(sigma 2.00, 1.98, 1.48 and 2.09 mV). The samples of the run of commit
+c8ebf28, drawn before the bias cell gained its supply sense, gave sigmas
+about 0.5 mV higher and 3.45 sigma at ff_1p32V_m40C, so the margin there
+is within the 30-sample estimate's spread of its goal.
 Runs with the detector and comparator alone showed that the lift follows
 the tank's differential swing at the tone, not its common mode.
 
@@ -398,10 +399,10 @@ at both corners, and at 5.0 GHz at ff_1p32V_m40C too.
 Power and energy
 ----------------
 
-Average power at 10 Mb/s with 50% ones is 9.82 mW at tt_1p20V_25C
-(receive bench, run of commit c8ebf28), which is 0.98 nJ a bit. The other
-corners draw 8.90 mW (ss_1p08V_105C), 5.49 mW (ss_1p08V_m40C, separate
-run) and 10.81 mW (ff_1p32V_m40C). The trim DAC draws its plateau current,
+Average power at 10 Mb/s with 50% ones is 9.83 mW at tt_1p20V_25C
+(receive bench, run of commit 7fc2c63), which is 0.98 nJ a bit. The other
+corners draw 8.90 mW (ss_1p08V_105C), 5.49 mW (ss_1p08V_m40C) and
+10.81 mW (ff_1p32V_m40C). The trim DAC draws its plateau current,
 2.5 to 10 times ib/4, during the 25 ns window only. The specification
 bounds power at the typical corner.
 
@@ -414,10 +415,11 @@ with slow passives, and at most 18.18 mW at ff, 1.32 V, 105 C, where the
 constant-gm reference carries the S2D's current up with it. Both bits were
 received at every point.
 
-With ``en`` low the macro draws 4.57 uA at 1.32 V, 105 C and the fast
-process (bank code 0, clk running), of which the tank coils' bank leakage
-takes 1.14 uA, the kit cells 1.18 uA (the code and trim latches add about
-0.4 uA) and the detector 1.07 uA.
+With ``en`` low the macro draws 4.58 uA at 1.32 V, 105 C and the fast
+process (bank code 0, clk running; powerdown bench, run of commit 7fc2c63),
+of which the tank coils' bank leakage takes 1.14 uA, the kit cells 1.19 uA
+(the code and trim latches add about 0.4 uA), the detector 1.07 uA and the
+bias cell, with its supply sense, 0.48 uA.
 
 Layout
 ------
@@ -451,6 +453,9 @@ What stays open
   less than four offset sigma below the trip (doc/runs, sweep-interferer).
   The tone lies in the tank's own differential band there, so front-end
   selectivity is needed. 5.2 GHz and above hold.
+- The interferer margin at ff_1p32V_m40C, 4.3 offset sigma, rests on a
+  30-sample estimate of the sigma, which an earlier draw put 25% higher
+  (3.45 sigma).
 - Every block but the oscillator core is simulated as its schematic.
 - The bit error rate and the sensitivity come from the model with noise
   estimated from .noise. ngspice has no periodic noise analysis, and the

@@ -77,38 +77,35 @@ bit error rate and the sensitivity. `doc/datasheet.rst` is the datasheet.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-c8ebf28 with an empty HOME, on 8 cores that other simulations of this work
-shared for the whole run: 64.7 minutes of wall time and 308 CPU-minutes
-(user). 137 tests passed, and the drawn core gave SIGNOFF PASS. The
-receiver gave SIGNOFF FAIL and the run exited 2, for three reasons that
-were mended after it: the patches of two planted faults no longer applied
-to the redrawn schematics and were remade, the receive bench at
-ss_1p08V_m40C passed its 60-minute limit, which is now 90 minutes, and the
-interferer margin at ff_1p32V_m40C was not yet in `signoff/pending`. The
-whole run was not repeated after these changes. Its open items are below. The oscillator core is simulated as its extraction (capacitance
-only, fingers folded into multi-finger devices) wherever it appears, and
-every other block as its schematic with estimated wire loads. Rows on the
-model come from the real-number model, fitted at the same corner.
-`doc/datasheet.rst` has every row at each corner.
+7fc2c63 with an empty HOME, alone on 8 cores: 31.2 minutes of wall time and
+179.7 CPU-minutes (user). 137 tests passed, and the drawn core gave SIGNOFF
+PASS. The receiver gave SIGNOFF FAIL, for two reasons that were mended
+after the run: the interferer margin at ff_1p32V_m40C, which had stood in
+`signoff/pending`, was met, and the planted S2D fault was not counted as
+caught (see the faults below). The oscillator core is simulated as its
+extraction (capacitance only, fingers folded into multi-finger devices)
+wherever it appears, and every other block as its schematic with
+estimated wire loads. Rows on the model come from the real-number model,
+fitted at the same corner. `doc/rows.rst` has every row at each corner.
 
 | Row | Limit | tt_1p20V_25C | ss_1p08V_105C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|---|
-| receive, bits of 10110010 | 8 | 8 | 8 | 8* | 8 |
-| average power (mW) | at most 16, typical | 9.82 | 8.90 | 5.49* | 10.81 |
-| detector step, one less zero (mV) | 4 offset sigma | 143.6 | 150.8 | 100.3* | 151.4 |
-| comparator offset sigma, 30 samples (mV) | (stretch) | 2.56 | 2.50 | 2.02 | 2.61 |
-| step over offset sigma | at least 4 | 56.1 | 60.4 | 49.7* | 58.0 |
+| receive, bits of 10110010 | 8 | 8 | 8 | 8 | 8 |
+| average power (mW) | at most 16, typical | 9.83 | 8.90 | 5.49 | 10.81 |
+| detector step, one less zero (mV) | 4 offset sigma | 149.3 | 156.1 | 104.0 | 152.7 |
+| comparator offset sigma, 30 samples (mV) | (stretch) | 2.00 | 1.98 | 1.48 | 2.09 |
+| step over offset sigma | at least 4 | 74.8 | 78.7 | 70.1 | 73.0 |
 | front-end gain, quenched off (dB) | at least 24 | 31.3 | 28.7 | 27.3 | 30.4 |
 | worst S11, 3.75 to 4.25 GHz (dB) | at most -8 | -24.9 | -21.2 | -16.3 | -23.5 |
 | best code's error from 3.993 GHz (MHz) | at most 10 | 2.6 | 1.8 | 4.4 | 3.8 |
 | largest bank step (MHz) | at most 15 | 11.9 | 12.2 | 12.1 | 12.3 |
 | bank range (MHz) | at least 600 | 649 | 628 | 640 | 654 |
-| power-down current, 1.32 V, 105 C, fast (uA) | at most 5 | | | | 4.57 |
-| bias start-up (ns) | at most 200 | 115 | 128 | 139 | 100 |
+| power-down current, 1.32 V, 105 C, fast (uA) | at most 5 | | | | 4.58 |
+| bias start-up (ns) | at most 200 | 116 | 129 | 140 | 101 |
 | model against transistors, front-end gain (dB) | at most 2 | 0.13 | 0.26 | 0.18 | 0.05 |
 | model BER at -60 dBm (stretch) | at most 1e-3 | 2.1e-10 | 4.7e-12 | 9.3e-9 | 4.9e-20 |
 | sequencer bench failures, reset unknowns | 0 | 0, 0 | | | |
-| sequencer setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 23.90, 0.100 | | | |
+| sequencer setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 23.87, 0.103 | | | |
 | sequencer route violations | 0 | 0 | | | |
 
 The project holds rows of its own on the regeneration trim, decision
@@ -116,41 +113,43 @@ timing, wake-up, headroom, power-down, the model and the interferer:
 
 | Row | Limit | tt_1p20V_25C | ss_1p08V_105C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|---|
-| trim code found by the growth bench | (printed) | 5 | 11 | 9 | 3 |
+| trim code found by the growth bench (receive bench) | (printed) | 5 (5) | 11 (10) | 9 (8) | 3 (3) |
 | growth of a kicked zero to the strobe (Np) | 2.5 to 3.5 | 3.23 | 3.09 | 3.16 | 2.96 |
-| growth at ff, 105 C, 1.08 and 1.32 V; at ss, -40 C, 1.32 V (Np) | 2.5 to 3.5 | | | 3.08 (code 5) | 3.13 (code 7), 3.08 (code 3) |
+| growth at ff, 105 C, 1.08 and 1.32 V; at ss, -40 C, 1.32 V (Np) | 2.5 to 3.5 | | | 3.06 | 3.13, 3.09 |
 | strobe after the clk edge (ns) | 5 to 12 | 7.19 | 9.07 | 9.04 | 5.72 |
 | trim DAC, least step less one mean step (LSB) | at least -0.9 | -0.50 | -0.77 | -0.48 | -0.13 |
 | trim DAC sources at code 31 (mV) | at least 0 | 194.1 | **-63.8** | 191.8 | 414.9 |
-| strobe before the first clk_q pulse (mV) | at most 100 | 0.25 | 0.30 | 0.25* | 0.31 |
-| bias_ok after en (ns) | at most 90 | 0.79 | 1.21 | 1.24 | 0.56 |
+| strobe before the first clk_q pulse (mV) | at most 100 | 0.25 | 0.30 | 0.25 | 0.32 |
+| bias_ok after en (ns) | at most 90 | 0.79 | 1.21 | 1.25 | 0.56 |
 | first clk_q pulse after the bias settles, power-up (ns) | at least 0 | 277 | | 346 | |
-| the same after a brown-out to 0.5 V (ns) | at least 0 | **-38.7** | | **-46.0** | |
-| decay of a one over the low phase (Np) | at least 9 | 36.9 | 37.7 | 25.5* | 34.4 |
+| the same after a brown-out to 0.5 V (ns) | at least 0 | 361 | | 351 | |
+| decay of a one over the low phase (Np) | at least 9 | 36.0 | 34.1 | 24.1 | 37.1 |
 | model sensitivity, BER 1e-3 (dBm) | at most -75 | -82.3 | -81.8 | -83.7 | -79.5 |
 | model BER at -60 dBm | at most 1e-6 | 2.1e-10 | 4.7e-12 | 9.3e-9 | 4.9e-20 |
 | bits under a -10 dBm tone at 2.4, 5.2 and 5.8 GHz | 6 | 6 | 6 | 6 | 6 |
 | worst zero under the tone (mV) | (for the margin) | 10.5 | 7.9 | 14.3 | 24.2 |
-| trip less zero over offset sigma | at least 4 | 8.7 | 9.6 | 4.3 | **3.4** |
+| trip less zero over offset sigma | at least 4 | 11.1 | 12.1 | 5.8 | 4.3 |
 
-Figures marked * come from a separate `signoff sim` run of the receive
-bench at ss_1p08V_m40C on the same circuits (commit 2960665 with the bias
-cell before its power-down pull-up on the bias-good node), because in the
-run above that bench passed its 60-minute limit on the shared machine; the
-limit is now 90 minutes. The ss_1p08V_m40C step over sigma is left out for
-the same reason. Growth, strobe, trim and model figures are from the run
-above. The DAC's
-sources leave saturation at code 31 at the slow hot corner, and a brown-out
-to 0.5 V does not reset the sequencer; both stand in `signoff/pending`
-with the interferer from 4.6 to 5.0 GHz and the model's weak ones at the
-fast corner, which are checked by make targets and have no CI row.
+The offset sigma is the spread of 30 fixed-seed mismatch samples. The
+offset bench instantiates the bias cell before the detector and the
+comparator, and the bias cell gained three devices in this run (the supply
+sense), so the draws most likely fell on other devices: the four sigmas
+came out about 0.5 mV lower than in the run of commit c8ebf28 (2.56, 2.50,
+2.02 and 2.61 mV), about 1.7 standard errors of a 30-sample estimate. The interferer margin at ff_1p32V_m40C is 4.3
+sigma with this run's samples and was 3.45 sigma with those; it is met,
+but within the estimate's spread of its goal. The DAC's sources leave
+saturation at code 31 at the slow hot corner; it stands in
+`signoff/pending` with the interferer from 4.6 to 5.0 GHz and the model's
+weak ones at the fast corner, which are checked by make targets and have
+no CI row, and CI's time.
 
 The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | strobe_divider_swapped | the strobe divider's legs swapped (0.4 vdd) | strobe_delay_fast_hot |
-| s2d_mirror_reference_wide | the S2D tail mirror's reference drawn ten times wide | model_front_end_gain |
+| s2d_mirror_reference_wide | the S2D tail mirror's reference drawn ten times wide | gain (15.3 dB at ss_1p08V_105C in a separate run of the patched copy) |
+| bias_supply_sense_tied | the bias-good detector's supply gate tied to vdd | brownout_release (-38.9 ns at tt_1p20V_25C in a separate run of the patched copy) |
 | mim_strap_wrong_side | a bank MIM strapped to the wrong stack in the drawn core | LVS of signoff/osc_core.toml |
 | sequencer_quench_gate_and | the quench clock gate replaced by a plain AND | sequencer_bench (34 failed checks in a separate run of the patched copy) |
 | trim_bits_swapped | the gate labels of trim bits 3 and 4 swapped at the DAC's inverters | trim_monotonic (the plateau falls by 15 units from code 15 to 16) |
