@@ -6,9 +6,11 @@
 * The supply ramps up from zero over 100 ns. Once the receiver runs, it
 * browns out to 0.5 V for 100 ns from 700 ns. en follows the supply, and
 * clk runs at 10 MHz throughout, so only the sequencer's reset can hold
-* clk_q back while the bias starts. The run goes on to 1.5 us, so that the
+* clk_q back while the bias starts. The run goes on to 1.3 us, so that the
 * sequencer, reset in the dip by the bias cell's supply sense, has counted
-* its edges again and released clk_q.
+* its edges again and released clk_q (at 1220 ns at tt_1p20V_25C and
+* ss_1p08V_m40C; a release a period later would leave the measurement
+* without a value and fail the row).
 vsup vsup 0 pwl(0 0 100n {vdd} 700n {vdd} 710n 0.5 810n 0.5 860n {vdd})
 rsup vsup vdd 0.25
 vbias vdd vdd_bias 0
@@ -30,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
 save i(vbias) v(xdut.clk_q) v(xdut.bias_ok) v(vdd)
-tran 0.2n 1500n
+tran 0.2n 1300n
 let iref = i(vbias)
 wrdata powerup.dat iref v(vdd) v(xdut.clk_q) v(xdut.bias_ok)
 
