@@ -557,8 +557,15 @@ CPU time over budget a fourth time
    sequencer's kit cells, 220 of them in the code and trim latches. The
    clean-clone CI run of commit 7fc2c63, alone on the machine, then took
    31.2 minutes of wall time and 179.7 CPU-minutes of user time (180.8 with
-   system time), against 30 minutes and 180 CPU-minutes; the figure stays
-   in signoff/pending.
+   system time), against 30 minutes and 180 CPU-minutes. Two more runs,
+   with no circuit changed (commit 3383b2a: a fault aimed at the gain row
+   in place of the model's; commit e31d763: the power-up deck ended at
+   1.3 us in place of 1.5 us), took 30.1 minutes and 174.9 CPU-minutes,
+   and 31.0 minutes and 189.6 CPU-minutes. The same receive runs took up
+   to 10% longer from one run to the next, and the brown-out fault's run
+   at ss_1p08V_m40C, the longest of the faults, took 309 s at 1.3 us
+   against 319 s at 1.5 us. CI sits at its limits, under in one run of
+   three; the figure stays in signoff/pending.
 
 Planted front-end fault read as no value
    In that run the fault s2d_mirror_reference_wide, aimed at the model's

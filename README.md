@@ -82,7 +82,10 @@ The figures below come from `bash .ci/run` on a clean clone of commit
 PASS. The receiver gave SIGNOFF FAIL, for two reasons that were mended
 after the run: the interferer margin at ff_1p32V_m40C, which had stood in
 `signoff/pending`, was met, and the planted S2D fault was not counted as
-caught (see the faults below). The oscillator core is simulated as its
+caught (see the faults below). The runs of commits 3383b2a and e31d763,
+with those two mended and no circuit changed, gave SIGNOFF OPEN and exit
+0, in 30.1 and 31.0 minutes and 174.9 and 189.6 CPU-minutes; CI's time
+stays in `signoff/pending`. The oscillator core is simulated as its
 extraction (capacitance only, fingers folded into multi-finger devices)
 wherever it appears, and every other block as its schematic with
 estimated wire loads. Rows on the model come from the real-number model,
