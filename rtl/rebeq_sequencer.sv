@@ -19,8 +19,8 @@ module rebeq_sequencer (
 
   logic       count_clk;
   logic       awake;   // en and bias_ok both high
-  logic [1:0] count;
-  logic       pulse_enable;  // release and awake, the quench gate's enable   // thermometer of the first two clk edges since awake rose
+  logic [1:0] count;   // thermometer of the first two clk edges since awake rose
+  logic       pulse_enable;  // release and awake, the quench gate's enable
 
   // BIAS ENABLE
   // A kit buffer drives bias_en, so that it is a net of its own and not the

@@ -2,9 +2,9 @@
 * Writes noise.dat for a deck's filesource: unit gaussian samples every 50 ps
 * (the tnoise that noise.ctl sizes the rms for) from time zero to
 * noise_until, zero before noise_from, drawn from the run's seed option.
-* The deck sets
-* noise_from and noise_until and includes this before its first analysis,
-* since the filesource reads the file when an analysis starts. A filesource
+* The deck sets noise_from and noise_until and includes this before its
+* first analysis, since the filesource reads the file when an analysis
+* starts. A filesource
 * sets no breakpoint at its samples, where trrandom sets one at each, so the
 * noise does not hold the deck's time step down.
 setplot new
