@@ -29,26 +29,28 @@ endmodule
 
 module rebeq_sequencer_reset_tb;
 
-  localparam int STARTS = 2;
+  localparam int STARTS = 3;
   localparam real CHECK_STEP = 5.0;   // checks fall halfway between the 5 ns grid of the edges
 
   // Start 0 has en low at power-up and clk rising at 10 ns. Start 1 has en
   // high from time zero with the bias still starting, and clk high from
-  // time zero until 25 ns.
+  // time zero until 25 ns. In both, bias_ok is unknown until 1 ns, and in
+  // start 0 en too.
   //
-  // bias_ok is unknown until 1 ns in both. A behavioural asynchronous reset
-  // acts on an edge, and one already low at time zero leaves the RTL count
-  // unknown until the first clock edge, where the kit flip-flops of the
-  // netlist are cleared by the level.
-  logic [STARTS-1:0] clk = 2'b10;
-  logic [STARTS-1:0] en = 2'b1x;
-  logic [STARTS-1:0] bias_ok = 2'bxx;
-  logic [5:0] code_pin [STARTS] = '{6'd32, 6'd31};
-  logic [4:0] trim_pin [STARTS] = '{5'd16, 5'd15};
+  // Start 2 is start 0 with en and bias_ok low from time zero, never
+  // unknown, as from a host that holds en low from its own reset or a pad
+  // tied low. The clears of count and ready then see no falling edge of
+  // awake, only its level.
+  logic [STARTS-1:0] clk = 3'b010;
+  logic [STARTS-1:0] en = 3'b01x;
+  logic [STARTS-1:0] bias_ok = 3'b0xx;
+  logic [5:0] code_pin [STARTS] = '{6'd32, 6'd31, 6'd32};
+  logic [4:0] trim_pin [STARTS] = '{5'd16, 5'd15, 5'd16};
   wire  [STARTS-1:0] bias_en, clk_q, released, ready;
   wire  [5:0] code [STARTS];
   wire  [4:0] trim [STARTS];
-  realtime check_from [STARTS] = '{5.0, 30.0};   // 5 ns into the first clk low phase with defined inputs
+  // 5 ns into the first clk low phase with defined inputs
+  realtime check_from [STARTS] = '{5.0, 30.0, 5.0};
   int unknown = 0;
 
   for (genvar s = 0; s < STARTS; s++) begin : start
@@ -59,10 +61,10 @@ module rebeq_sequencer_reset_tb;
   end
 
   // CLOCKS
-  // 10 MHz, high for 25 ns
+  // 10 MHz, high for 25 ns; starts 0 and 2 share one
   initial forever begin
-    #10 clk[0] = 1'b1;
-    #25 clk[0] = 1'b0;
+    #10 {clk[2], clk[0]} = 2'b11;
+    #25 {clk[2], clk[0]} = 2'b00;
     #65;
   end
 
@@ -148,6 +150,30 @@ module rebeq_sequencer_reset_tb;
               trim_pin[1] = 5'd16;
     at(660);  show(1, "after the dip, clk low");
     at(1050); show(1, "ready again, clk low");
+  end
+
+  // START 2
+  // start 0's wake-up and en drop, with en and bias_ok low from time zero
+  initial begin
+    at(5);    show(2, "en low, clk low");
+    at(20);   show(2, "en low, clk high");
+    at(150);  show(2, "en low, clk low");
+    at(200);  en[2] = 1'b1;
+    at(230);  show(2, "bias starting, clk high");
+    at(330);  bias_ok[2] = 1'b1;
+    at(450);  show(2, "counting, clk low");
+    at(620);  show(2, "released, clk high");
+    at(720);  show(2, "first pulse, clk high");
+    at(760);  show(2, "ready, clk low");
+    at(818);  en[2] = 1'b0;
+              bias_ok[2] = 1'b0;
+    at(823);  en[2] = 1'b1;
+    at(824);  show(2, "en back in a window");
+    at(850);  show(2, "pulse run out, clk low");
+    at(960);  bias_ok[2] = 1'b1;
+              code_pin[2] = 6'd33;
+              trim_pin[2] = 5'd17;
+    at(1360); show(2, "ready again, clk low");
   end
 
   initial begin
