@@ -1,17 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in
-it and worked from the specification and the plan alone. A second review of
+The plan was reviewed before design work by reviewers who had no part in it
+and worked from the specification and the plan alone. A second review of
 the plan added R10 to R12. Each row gives the failing case, its severity,
 the fix and the test or run that covers it. Runs marked *to come* have not
 been made yet; until they are, the fix rests on the runs that are named.
-R13 to R18 come from a review of the first landed design, and D1 to D3
-from the review of the new strobe, which changed the architecture. R19 to
-R27 come from a review of the specification as built, and T1 to T7 from
-the review of the regeneration trim and the wake-up repairs, which changed
-the architecture again. R28 to R33 concern the second band and the on-chip
-calibration, which are not built yet.
+R13 to R18 come from a review of the first landed design, and D1 to D3 from
+the review of the new strobe, which changed the architecture. R19 to R27
+come from a review of the specification as built, and T1 to T7 from the
+review of the regeneration trim and the wake-up repairs, which changed the
+architecture again. W1 is a later finding on the sequencer's RTL. R28 to
+R33 concern the second band and the on-chip calibration, which are not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -269,10 +270,11 @@ calibration, which are not built yet.
      - The sequencer's count, release and ready are reset while en and
        bias_ok are not both high. bias_ok is a NOR of en_b and a detector
        that compares Iref/4 with a weak pull-up.
-     - The reset test runs with en high from time zero, on the RTL and the
-       gate-level netlist. The powerup bench ramps vdd with en high and clk
-       running (row powerup_release), and its 100 ns brown-out to 0.5 V
-       (row brownout_release, T7).
+     - The reset test runs with en high from time zero and with en and
+       bias_ok low from time zero, on the RTL and the gate-level
+       netlist. The powerup bench ramps vdd with en high and clk
+       running (row powerup_release), and its 100 ns brown-out to
+       0.5 V (row brownout_release, T7).
    * - R24
      - An en drop inside a window let data take a random bit while ready
        was low, and the model cleared its decision when en fell.
@@ -380,3 +382,9 @@ calibration, which are not built yet.
        flip-flop's reset did not pass.
      - The powerup bench's brown-out case, row brownout_release, and the
        fault bias_supply_sense_tied.
+   * - W1
+     - The RTL cleared count and ready on a falling edge of awake; with en
+       low from time zero, ready stayed unknown.
+     - low
+     - Kit flip-flops that clear by level.
+     - Reset test start 2, row sequencer_reset.

@@ -344,6 +344,24 @@ Brown-out reset lost in the flip-flop
    still ends with clk. The first pulse after the dip then comes 351 ns
    after the bias settles (powerup bench, schematic).
 
+Sequencer logic
+---------------
+
+Clears by edge in the RTL
+   The RTL cleared the count and ready in always_ff blocks on a falling
+   edge of awake. With en and bias_ok low from time zero, as from a host
+   that holds en low from its own reset, awake never falls, and ready stayed
+   unknown in Icarus from 5 ns to the first clk_q fall at 745 ns: 146
+   unknown outputs in the reset test, against none on the synthesised
+   netlist, whose kit flip-flops clear by level. The reset test's starts
+   had held en and bias_ok unknown for the first nanosecond, which made a
+   falling edge. Fix: the two count stages and ready are kit flip-flops
+   with RESET_B, as the release stage was, ready clocked through a kit
+   inverter on clk_q, since the kit has no falling-edge flip-flop. The
+   synthesised netlist has the same cells and connections as before under
+   other instance and net names. The reset test keeps a start with en and
+   bias_ok low from time zero.
+
 Interferer
 ----------
 

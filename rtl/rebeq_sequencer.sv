@@ -21,6 +21,7 @@ module rebeq_sequencer (
   logic       awake;   // en and bias_ok both high
   logic [1:0] count;   // thermometer of the first two clk edges since awake rose
   logic       pulse_enable;  // release and awake, the quench gate's enable
+  logic       clk_q_n;       // clk_q inverted, the ready flip-flop's clock
 
   // BIAS ENABLE
   // A kit buffer drives bias_en, so that it is a net of its own and not the
@@ -42,14 +43,14 @@ module rebeq_sequencer (
 
   // EDGE COUNT
   // bias_ok can rise right at a clk edge and leave the first stage metastable.
-  // The two stages behind it give it a whole period to settle.
-  always_ff @(posedge count_clk or negedge awake)
-    if (!awake) count <= '0;
-    else        count <= {count[0], 1'b1};
+  // The two stages behind it give it a whole period to settle. The stages
+  // are kit flip-flops, whose RESET_B clears by level, so the count is clear
+  // whenever awake is low, from time zero too.
+  sg13g2_dfrbpq_1 count_stage0 (.Q(count[0]), .CLK(count_clk), .D(1'b1), .RESET_B(awake));
+  sg13g2_dfrbpq_1 count_stage1 (.Q(count[1]), .CLK(count_clk), .D(count[0]), .RESET_B(awake));
 
-  // The third stage is a kit flip-flop by name, because the transistor
-  // benches set its state at their DC operating point to start a window
-  // without a wake-up.
+  // The transistor benches set the third stage's state at their DC operating
+  // point, by this instance name, to start a window without a wake-up.
   sg13g2_dfrbpq_1 release_stage (.Q(\release ), .CLK(count_clk), .D(count[1]), .RESET_B(awake));
 
   // QUENCH CLOCK
@@ -73,10 +74,11 @@ module rebeq_sequencer (
   // ready rises on the first clk_q fall after release, where the data
   // register takes the first decision. The flip-flop samples release and not
   // a constant, because a pulse that runs out after a short drop of awake
-  // still ends with a fall, and that fall must leave ready low.
-  always_ff @(negedge clk_q or negedge awake)
-    if (!awake) ready <= 1'b0;
-    else        ready <= \release ;
+  // still ends with a fall, and that fall must leave ready low. The kit has
+  // no falling-edge flip-flop with a reset, so an inverter clocks a kit
+  // flip-flop, whose RESET_B holds ready low by level while awake is low.
+  sg13g2_inv_1 ready_clock (.Y(clk_q_n), .A(clk_q));
+  sg13g2_dfrbpq_1 ready_stage (.Q(ready), .CLK(clk_q_n), .D(\release ), .RESET_B(awake));
 
   // CODE AND TRIM HOLD
   // Kit latches, transparent while count_clk is low, hold the pins through

@@ -39,8 +39,8 @@ module rebeq_sequencer_reset_tb;
   //
   // Start 2 is start 0 with en and bias_ok low from time zero, never
   // unknown, as from a host that holds en low from its own reset or a pad
-  // tied low. The clears of count and ready then see no falling edge of
-  // awake, only its level.
+  // tied low. awake is then low with no falling edge, so count and ready
+  // must be cleared by its level.
   logic [STARTS-1:0] clk = 3'b010;
   logic [STARTS-1:0] en = 3'b01x;
   logic [STARTS-1:0] bias_ok = 3'b0xx;
