@@ -230,7 +230,7 @@ Performance
 -----------
 
 The table below gives every row of the sign-off at each locked corner,
-from the clean-clone CI run of commit 7fc2c63 (``bash .ci/run``). The
+from the clean-clone CI run of commit 291e686 (``bash .ci/run``). The
 worst value is given where a row is judged at several points of one corner (supply or temperature sweeps at the fast process,
 for example). The oscillator core is simulated as its extraction
 (capacitance only) wherever it appears, and every other block as its
@@ -242,7 +242,7 @@ real-number model with parameters fitted at the same corner.
 The goals divide these rows. The detector step over the comparator's
 offset sigma must be at least 4, and so must the interferer margin, the
 comparator trip point less the zero's detector level under the tone, over
-the offset sigma:
+the offset sigma (same run):
 
 .. list-table::
    :header-rows: 1
@@ -253,15 +253,15 @@ the offset sigma:
      - ss_1p08V_m40C
      - ff_1p32V_m40C
    * - detector step over offset sigma
-     - 56.1
-     - 60.4
-     - 49.7 (separate run)
-     - 58.0
+     - 74.8
+     - 78.7
+     - 70.1
+     - 73.0
    * - interferer margin (offset sigma)
-     - 8.7
-     - 9.6
+     - 11.1
+     - 12.1
+     - 5.8
      - 4.3
-     - 3.4 (open)
 
 Sensitivity and bit error rate
 ------------------------------

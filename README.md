@@ -77,19 +77,24 @@ bit error rate and the sensitivity. `doc/datasheet.rst` is the datasheet.
 ## Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-7fc2c63 with an empty HOME, alone on 8 cores: 31.2 minutes of wall time and
-179.7 CPU-minutes (user). 137 tests passed, and the drawn core gave SIGNOFF
-PASS. The receiver gave SIGNOFF FAIL, for two reasons that were mended
-after the run: the interferer margin at ff_1p32V_m40C, which had stood in
-`signoff/pending`, was met, and the planted S2D fault was not counted as
-caught (see the faults below). The runs of commits 3383b2a and e31d763,
-with those two mended and no circuit changed, gave SIGNOFF OPEN and exit
-0, in 30.1 and 31.0 minutes and 174.9 and 189.6 CPU-minutes; CI's time
-stays in `signoff/pending`. The oscillator core is simulated as its
-extraction (capacitance only, fingers folded into multi-finger devices)
-wherever it appears, and every other block as its schematic with
-estimated wire loads. Rows on the model come from the real-number model,
-fitted at the same corner. `doc/rows.rst` has every row at each corner.
+291e686 with an empty HOME, alone on 8 cores: 24.8 minutes of wall time and
+145.0 CPU-minutes (user). 137 tests passed, the drawn core gave SIGNOFF
+PASS, and the receiver gave SIGNOFF OPEN and exit 0, with
+`trim_dac_headroom` its only open row. Its circuits differ from those of the
+clean-clone run of commit 7fc2c63 only in the instance and net names of the
+synthesised sequencer, and the tables below match that run but for the decay
+of a one at ff_1p32V_m40C (37.0 against 37.1 Np) and the sequencer's slack
+(23.88 and 0.101 ns against 23.87 and 0.103 ns). The clean-clone runs of
+commits 7fc2c63, 3383b2a and e31d763 took 31.2, 30.1 and 31.0 minutes and
+179.7, 174.9 and 189.6 CPU-minutes. In run-folder durations the tuning
+bench, which holds no sequencer, took 722 s against 930 s in the 7fc2c63
+run, a larger drop than the receive bench's (4089 s against 4829 s), so the
+machine's speed moved, and CI's time stays in `signoff/pending`. The
+oscillator core is simulated as its extraction (capacitance only, fingers
+folded into multi-finger devices) wherever it appears, and every other block
+as its schematic with estimated wire loads. Rows on the model come from the
+real-number model, fitted at the same corner. `doc/rows.rst` has every row
+at each corner.
 
 | Row | Limit | tt_1p20V_25C | ss_1p08V_105C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|---|
@@ -108,7 +113,7 @@ fitted at the same corner. `doc/rows.rst` has every row at each corner.
 | model against transistors, front-end gain (dB) | at most 2 | 0.13 | 0.26 | 0.18 | 0.05 |
 | model BER at -60 dBm (stretch) | at most 1e-3 | 2.1e-10 | 4.7e-12 | 9.3e-9 | 4.9e-20 |
 | sequencer bench failures, reset unknowns | 0 | 0, 0 | | | |
-| sequencer setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 23.87, 0.103 | | | |
+| sequencer setup and hold slack, slow and fast, 5% derate (ns) | at least 0 | 23.88, 0.101 | | | |
 | sequencer route violations | 0 | 0 | | | |
 
 The project holds rows of its own on the regeneration trim, decision
@@ -126,7 +131,7 @@ timing, wake-up, headroom, power-down, the model and the interferer:
 | bias_ok after en (ns) | at most 90 | 0.79 | 1.21 | 1.25 | 0.56 |
 | first clk_q pulse after the bias settles, power-up (ns) | at least 0 | 277 | | 346 | |
 | the same after a brown-out to 0.5 V (ns) | at least 0 | 361 | | 351 | |
-| decay of a one over the low phase (Np) | at least 9 | 36.0 | 34.1 | 24.1 | 37.1 |
+| decay of a one over the low phase (Np) | at least 9 | 36.0 | 34.1 | 24.1 | 37.0 |
 | model sensitivity, BER 1e-3 (dBm) | at most -75 | -82.3 | -81.8 | -83.7 | -79.5 |
 | model BER at -60 dBm | at most 1e-6 | 2.1e-10 | 4.7e-12 | 9.3e-9 | 4.9e-20 |
 | bits under a -10 dBm tone at 2.4, 5.2 and 5.8 GHz | 6 | 6 | 6 | 6 | 6 |
