@@ -106,31 +106,39 @@ module rebeq_sequencer_reset_tb;
     #(time_ns - $realtime);
   endtask
 
-  // START 0
-  // en low at power-up, a wake-up, then en low for 5 ns inside a window
+  // STARTS 0 AND 2
+  // en low at power-up, a wake-up, then en low for 5 ns inside a window.
+  // Start 0 drives en and bias_ok low at 1 ns; in start 2 they are low
+  // from time zero.
+  task automatic wake_up_and_drop(input int s);
+    at(5);    show(s, "en low, clk low");
+    at(20);   show(s, "en low, clk high");
+    at(150);  show(s, "en low, clk low");
+    at(200);  en[s] = 1'b1;
+    at(230);  show(s, "bias starting, clk high");
+    at(330);  bias_ok[s] = 1'b1;
+    at(450);  show(s, "counting, clk low");
+    at(620);  show(s, "released, clk high");
+    at(720);  show(s, "first pulse, clk high");
+    at(760);  show(s, "ready, clk low");
+    at(818);  en[s] = 1'b0;
+              bias_ok[s] = 1'b0;
+    at(823);  en[s] = 1'b1;
+    at(824);  show(s, "en back in a window");
+    at(850);  show(s, "pulse run out, clk low");
+    at(960);  bias_ok[s] = 1'b1;
+              code_pin[s] = 6'd33;
+              trim_pin[s] = 5'd17;
+    at(1360); show(s, "ready again, clk low");
+  endtask
+
   initial begin
     at(1);    en[0] = 1'b0;
               bias_ok[0] = 1'b0;
-    at(5);    show(0, "en low, clk low");
-    at(20);   show(0, "en low, clk high");
-    at(150);  show(0, "en low, clk low");
-    at(200);  en[0] = 1'b1;
-    at(230);  show(0, "bias starting, clk high");
-    at(330);  bias_ok[0] = 1'b1;
-    at(450);  show(0, "counting, clk low");
-    at(620);  show(0, "released, clk high");
-    at(720);  show(0, "first pulse, clk high");
-    at(760);  show(0, "ready, clk low");
-    at(818);  en[0] = 1'b0;
-              bias_ok[0] = 1'b0;
-    at(823);  en[0] = 1'b1;
-    at(824);  show(0, "en back in a window");
-    at(850);  show(0, "pulse run out, clk low");
-    at(960);  bias_ok[0] = 1'b1;
-              code_pin[0] = 6'd33;
-              trim_pin[0] = 5'd17;
-    at(1360); show(0, "ready again, clk low");
+    wake_up_and_drop(0);
   end
+
+  initial wake_up_and_drop(2);
 
   // START 1
   // en high at power-up with clk running, the bias up at 140 ns, then a
@@ -150,30 +158,6 @@ module rebeq_sequencer_reset_tb;
               trim_pin[1] = 5'd16;
     at(660);  show(1, "after the dip, clk low");
     at(1050); show(1, "ready again, clk low");
-  end
-
-  // START 2
-  // start 0's wake-up and en drop, with en and bias_ok low from time zero
-  initial begin
-    at(5);    show(2, "en low, clk low");
-    at(20);   show(2, "en low, clk high");
-    at(150);  show(2, "en low, clk low");
-    at(200);  en[2] = 1'b1;
-    at(230);  show(2, "bias starting, clk high");
-    at(330);  bias_ok[2] = 1'b1;
-    at(450);  show(2, "counting, clk low");
-    at(620);  show(2, "released, clk high");
-    at(720);  show(2, "first pulse, clk high");
-    at(760);  show(2, "ready, clk low");
-    at(818);  en[2] = 1'b0;
-              bias_ok[2] = 1'b0;
-    at(823);  en[2] = 1'b1;
-    at(824);  show(2, "en back in a window");
-    at(850);  show(2, "pulse run out, clk low");
-    at(960);  bias_ok[2] = 1'b1;
-              code_pin[2] = 6'd33;
-              trim_pin[2] = 5'd17;
-    at(1360); show(2, "ready again, clk low");
   end
 
   initial begin
